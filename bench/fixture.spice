@@ -1,0 +1,56 @@
+* Coil and link fixture (bench, not IP): architecture section 1.
+* Thevenin form of the series-series link: open-circuit EMF {emf} (the corner's parameter, volts peak,
+* 6.78 MHz) behind R_refl = 8.51 Ohm (the TX side reflected at k = 0.04), the RX coil 0.95 uH with
+* R_RX = 0.861 Ohm (Q = 47), series C_RX = 580 pF (board part, tuned to 6.78 MHz).
+* Pins: power pins AC1 AC2 VOUT VDRV PGND 0.5 nH + 25 mOhm each (two bonds); signal pins 1 nH + 50 mOhm.
+* Output: C_OUT 22 uF with 10 mOhm ESR, load resistor {rload} (42 Ohm = 100 mA at 4.2 V) and a load-step
+* source ILSTEP (a current that the deck may inject into VOUTB from ilstep_t1 on, to lighten the load).
+* Nodes for measurement: COIL1 COIL2 (coil terminals, the fixture side of the AC pins), VOUTB (board
+* output), VCOUT (C_OUT's plate behind its ESR), and the pin inductors' branch currents:
+* 0 V probes in series with the power pins: i(vmac1) flows from COIL1 into the chip's AC1, i(vmac2) from
+* COIL2 into AC2, i(vmvout) from the chip's VOUT towards VOUTB, i(vmvdrv) from VDRV towards VOUTB, i(vmpgnd)
+* from the chip's PGND to ground.
+* Chip-side nodes: AC1 AC2 VOUT VDRV PGND VDD VSS VREF IBIAS.
+* The deck sets .param rload, vrefv (1.2), ilstep_t1 and ilstep_a (the step's time and current) and
+* instantiates ab_rx on the chip-side nodes.
+
+* link and coil (the loop is closed through the bridge: COIL2 -> EMF -> ... -> COIL1)
+vemf e1 COIL2 dc 0 sin(0 {emf} 6.78meg 0 0 0)
+rrefl e1 e2 8.51
+lrx e2 e3 0.95u
+rrx e3 e4 0.861
+crx e4 COIL1 580p
+
+* power pins: 0.5 nH + 25 mOhm
+vmac1 COIL1 ma1 dc 0
+lpac1 ma1 pa1 0.5n
+rpac1 pa1 AC1 0.025
+vmac2 COIL2 ma2 dc 0
+lpac2 ma2 pa2 0.5n
+rpac2 pa2 AC2 0.025
+vmvout VOUT mvo dc 0
+lpvout mvo pvo 0.5n
+rpvout pvo VOUTB 0.025
+vmvdrv VDRV mvd dc 0
+lpvdrv mvd pvd 0.5n
+rpvdrv pvd VOUTB 0.025
+vmpgnd PGND mpg dc 0
+lppgnd mpg ppg 0.5n
+rppgnd ppg 0 0.025
+
+* output capacitor and load
+resr VOUTB VCOUT 0.01
+cout VCOUT 0 22u
+rload VOUTB 0 {rload}
+ilstep 0 VOUTB dc 0 pwl(0 0 {ilstep_t1} 0 {ilstep_t1+10n} {ilstep_a})
+
+* control rail, reference and bias inputs through signal pins
+vvdd vddb 0 dc {vdd}
+lpvdd vddb pvdd 1n
+rpvdd pvdd VDD 0.05
+lpvss VSS pvss 1n
+rpvss pvss 0 0.05
+vvref vrefb 0 dc {vrefv}
+lpvref vrefb pvref 1n
+rpvref pvref VREF 0.05
+iibias 0 IBIAS dc 10u

@@ -1,0 +1,46 @@
+Second review of the plan: cases and their status
+==================================================
+
+Cases found by reading the plan and the specification (no simulation), entered here where they held for
+the plan, with what the project did about each. Figures name their runs; all are schematic.
+
+1. Comparator offset can stop REF at 6.5 V
+------------------------------------------
+At 6.5 V (code 2) RUN starts at D = 1, where the coil current is about 0.16 A peak and QNA's V_DS swings
+only +/-16 mV. ab_zcd's hysteresis is centred on its offset (trip points at offset +/- about 5 mV), so an
+offset of -12 mV (3 sigma of the 4 mV budget) puts the falling trip at -17 mV: ZC never falls, REF has no
+edges, RUN clears after 4 periods and the receiver cycles through ACQUIRE. Held for the plan; ab_zcd's
+mismatch run (8 samples at tt, ``bench/zcd.sp``) gives sigma 3.85 mV, so the case is real.
+Status: still open, listed in ``signoff/pending`` (``zcd-offset-trim``): ab_zcd needs an offset trim sized so
+that the residual offset plus half the hysteresis stays well below the smallest V_DS peak, and a RUN-entry
+run at 6.5 V, D = 1, with both worst residual offsets.
+
+2. The output row could pass on C_OUT's preset charge
+----------------------------------------------------
+With VOUT preset at 4.2 V, a bridge that delivers too little still passes ``vout_v`` for tens of
+microseconds. Held for the plan. Fixed in ``bench/rectifier.sp``: ``vout_v`` is the window's mean VOUT only
+when C_OUT's mean current over the window is within 1 mA of zero and the duty is off its floor (0.5) and
+ceiling (1); otherwise it prints -1, a miss, and ``vout_held = 0``.
+
+3. Production test sees the previous code's LOCK
+-----------------------------------------------
+LOCK drops only after 4 misses beyond T/8, so a one-tap step (T/16) never drops it, and a dead tap passes.
+Held for the plan. Status: not built yet (the test-mode logic). The rule is written into its pending row
+(``testmode-logic``): in test mode LOCK and its counter are cleared whenever a new code takes effect, and the
+lock count starts there; the logic bench gets a dead-tap case.
+
+4. OVP has no accuracy budget
+-----------------------------
+OVP sets VOUT over much of the load range, with 24 mV of room to the 2% limit. Held for the plan. ab_ovp's
+budget is now +/-20 mV on VOUT at 3 sigma, divider included. ``bench/blocks/ovp.sp`` (8 mismatch samples at
+tt) gives sigma 6.4 mV on the rising trip, so mismatch alone is about 19 mV at 3 sigma and the systematic
+shift over corners (down to -4.6 mV at ff_cold) takes it past 20 mV. Status: still open, listed
+(``ovp-accuracy``): more resistor area and a larger input pair, then a 40-sample run; the model then gets
+both trip extremes.
+
+5. PH went straight to the tap mux
+----------------------------------
+Held for the plan. Fixed in part: ab_timing registers PH0..PH3 at P0's rising edge (PHR0..PHR3 drive
+ab_tapmux). At that edge the power codes' feedback taps (P9..P15) are all high, so bit skew cannot pass a
+code whose tap is moving. Still open, listed (``ph-stepping``): the one-step-per-8-cycles stepping and the
+asynchronous 3-to-4 and 2-to-4 changes in RUN are not simulated yet.

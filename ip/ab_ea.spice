@@ -1,0 +1,58 @@
+* ab_ea: output-voltage error amplifier. Two-stage Miller OTA (NMOS input) with a poly divider from VOUT
+* and a type-II network, in the non-inverting connection:
+*     VERR = VFB + (VFB - VREF) * Zf / Rin,   VFB = VOUT / 3.5,   Zf = (R2 + 1/sC1) || 1/sC2
+* The receiver regulates above the peak of P(D), where a longer pulse delivers less power, so VOUT high must
+* raise VERR (longer pulse): hence the non-inverting connection (architecture, DR2).
+*   mid-band gain 1 + R2/Rin = 84 (38 dB): with dP/dD ~ -0.9 W at tt, 22 uF and the ramp's 1.19 V this puts
+*   the regulation crossover near 30 kHz; zero 1/(2 pi R2 C1) = 7.6 kHz; pole 1/(2 pi R2 C2) = 120 kHz.
+* Hold / soft start: while RUN is low a PMOS switch holds VERR at VDD (D = 1, above every code's power
+* peak) and a transmission gate empties C1, so no windup; when RUN rises VERR starts near 1.2 V (D = 1 on
+* the 1.2 V ramp) and the proportional path and the integrator take it down to the regulated duty.
+* Ports: VOUT VREF RUN IB VDD VSS VERR.  Budget <= 100 uA (here 10 IB + 10 tail + 30 stage 2 + 12 divider).
+.subckt ab_ea VOUT VREF RUN IB VDD VSS VERR
+* divider 5:2 of equal units (49 kOhm each, res_high_po 0.35 x 48 um): VFB = VOUT * 2/7 = 1.2 V at 4.2 V
+xrt1 VOUT DT1 VSS sky130_fd_pr__res_high_po_0p35 l=48 $ top, unit 1 of 5
+xrt2 DT1 DT2 VSS sky130_fd_pr__res_high_po_0p35 l=48 $ top, unit 2
+xrt3 DT2 DT3 VSS sky130_fd_pr__res_high_po_0p35 l=48 $ top, unit 3
+xrt4 DT3 DT4 VSS sky130_fd_pr__res_high_po_0p35 l=48 $ top, unit 4
+xrt5 DT4 VFB VSS sky130_fd_pr__res_high_po_0p35 l=48 $ top, unit 5
+xrb1 VFB DB1 VSS sky130_fd_pr__res_high_po_0p35 l=48 $ bottom, unit 1 of 2
+xrb2 DB1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=48 $ bottom, unit 2
+* type-II network
+xrin VREF X VSS sky130_fd_pr__res_high_po_0p35 l=6 $ Rin ~6 kOhm
+xr21 VERR R2A VSS sky130_fd_pr__res_high_po_0p35 l=48 $ R2 = 10 units of 49 kOhm, about 490 kOhm
+xr22 R2A R2B VSS sky130_fd_pr__res_high_po_0p35 l=48
+xr23 R2B R2C VSS sky130_fd_pr__res_high_po_0p35 l=48
+xr24 R2C R2D VSS sky130_fd_pr__res_high_po_0p35 l=48
+xr25 R2D R2E VSS sky130_fd_pr__res_high_po_0p35 l=48
+xr26 R2E R2F VSS sky130_fd_pr__res_high_po_0p35 l=48
+xr27 R2F R2G VSS sky130_fd_pr__res_high_po_0p35 l=48
+xr28 R2G R2H VSS sky130_fd_pr__res_high_po_0p35 l=48
+xr29 R2H R2I VSS sky130_fd_pr__res_high_po_0p35 l=48
+xr2a R2I C1T VSS sky130_fd_pr__res_high_po_0p35 l=48
+xc1 C1T X sky130_fd_pr__cap_mim_m3_1 w=145 l=145 $ C1 ~42 pF: zero at 7.6 kHz
+xc2 VERR X sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ C2 ~2.7 pF: pole at 120 kHz
+* bias
+xn0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IB diode
+xnt TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail 10 uA
+* first stage: large pair for offset (sigma ~1 mV), long L
+xna O1 VFB TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ + input
+xnb M1 X TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ - input
+xpa O1 M1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, low-Vt: leaves the input pair 0.4 V of Vds at VDD = 1.62 V
+xpb M1 M1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode, low-Vt
+* second stage: PMOS common source, 30 uA sink; Vsg equal to the load's keeps the systematic offset small
+xp2 VERR O1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 6x the load device at 30 uA (6x its 5 uA): equal Vsg, small systematic offset
+xn2 VERR IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 uA sink
+* Miller compensation with a nulling resistor (~1/gm2)
+xrz O1 CZ VSS sky130_fd_pr__res_high_po_0p35 l=3 $ Rz ~3 kOhm
+xcc CZ VERR sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Cc 2 pF: GBW ~ gm1/(2 pi Cc) ~ 8 MHz
+* hold: VERR at VDD while RUN is low (overrides the 30 uA sink), and C1 shorted, so that at RUN's rise the
+* integrator starts empty and VERR starts from VFB + (VFB - VREF) R2/Rin, about 1.2 V: D = 1
+xhold VERR RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~1 kOhm on: VERR > 1.6 V
+xrunb RUN VSS VSS VDD VDD RUNB sky130_fd_sc_hd__inv_1
+xc1n C1T RUNB X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ C1 short (transmission gate, both ends near 1.2 V)
+xc1p C1T RUN X VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ C1 short, PMOS half
+* wire load (est.)
+Cwire_x X VSS 20f
+Cwire_verr VERR VSS 30f
+.ends ab_ea

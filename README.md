@@ -1,0 +1,121 @@
+# Alert-Bridge
+
+A 6.78 MHz adaptive synchronous rectifier IP in SKY130 (sky130A) for the wireless-charging receiver of a
+wearable: it rectifies a series-tuned receiver coil's current into a regulated 4.2 V at up to 100 mA.
+Every bridge edge is timed by a charge-pump PLL locked to the coil current's zero crossings; a programmable
+phase tap (code PH, 16 taps of T/16) and the PWM duty D set the reactive and the resistive parts of the load
+that the coil sees, so the receiver regulates without a post-regulator. The gate path's delay is cancelled by
+a replica in the PLL's feedback (ab_drvrep), so edges stay on their tap across corners.
+
+The bridge and drivers are g5v0d10v5 devices on VOUT; the control runs on a 1.8 V rail. This release is
+the first cut: the whole receiver as hand-written transistor schematics with estimated wire loads, working
+at the typical corner. Corners and mismatch are closed next; then ab_zcd is drawn; then the real-number
+model and the test-mode logic. What is not built or not met is listed in `signoff/pending`.
+
+## Block diagram
+
+```
+            coil (0.95 uH, Q 47) + C_RX 580 pF, EMF behind R_refl        VOUT ---+--- C_OUT 22 uF, load
+                 |                        |                               ^      |
+                AC1                      AC2                              |     VDRV (driver rail pad)
+        +--------+------------------------+---------+                     |      |
+        |  ab_bridge: QPA QNA (leg A)   QPB QNB (leg B)  <--- GPA GNA GPB GNB --- ab_driver x2 <--+
+        +--------+-----------------------------------+                                          |
+                 | SW (QNA's V_DS, gated by GNA)                                        INA INB  | LSON GATEN
+              ab_zcd --ZC--> ab_timing --REF--> ab_pll [ab_pfdcp -> ab_vco (16 taps) -> ab_tapmux, ab_lockdet]
+                              ^  ^   ^  ^                 |  P0 P4 P8 P12            | FBTAP
+                              |  |   |  +--- LOCK NOREF --+                          v
+                              |  |   +--- PHR0..3 (PH registered at P0) -----> ab_tapmux
+                              |  |                                      ab_drvrep (REF-mux + set-cell copies,
+                              |  +-- PWMO <- ab_pwm <- RAMP <- ab_ramp <- RRST     1:50 driver) --FB--> ab_pfdcp
+                              |                    \<- VERR <- ab_ea <- VOUT, VREF (RUN holds D = 1)
+                              +-- OVP <- ab_ovp <- VOUT, VREF (always on)
+            ab_bias: IBIAS (10 uA in) -> 10 uA to each block's IB
+```
+
+## Results
+
+Figures from the schematic view (transistors with estimated wire loads, no mismatch unless said); each names
+the run that made it: `signoff sim signoff/alert_bridge.toml BENCH --corner CORNER` (or the block deck
+named). The whole table at every corner is printed by `signoff run signoff/alert_bridge.toml` in CI.
+
+RESULTS_TABLE
+
+## Signal interface (ab_rx)
+
+| pin | dir | domain | function |
+|---|---|---|---|
+| AC1, AC2 | power | -0.5 to VOUT | bridge nodes, to the coil and C_RX |
+| VOUT | power | 2.5-5.5 V (4.2 V regulated) | rectified output, bridge high sides |
+| VDRV | power | = VOUT | drivers' rail, a pad of its own bonded to VOUT on the board |
+| PGND | power | 0 V | bridge low sides |
+| VDD, VSS | supply | 1.62-1.98 V | control rail |
+| IBIAS | in | ~0.6 V | 10 uA reference current into the pin (until the on-chip reference lands) |
+| VREF | in | 1.2 V | reference voltage (until the on-chip reference lands) |
+| EN | in | 1.8 V | enable; low: passive bridge (gates off), OVP still active |
+| PH0..PH3 | in | 1.8 V | phase code k: QNA's gate falls k*T/16 after the current's rising zero crossing; registered at P0 |
+| TMODE, TCLK | in | 1.8 V | test mode: bridge gates off, REF = TCLK |
+| LOCK | out | 1.8 V | PLL lock flag (with hysteresis) |
+
+Changes of ports against the plan, and why: ab_rx has the VDRV pad (keeps the bridge's commutation current
+out of the drivers' rail and lets the bench measure gate-drive power); ab_timing also has LSON and GATEN
+outputs (the drivers' low-side-on and enable), PH0..PH3 inputs and PHR0..PHR3 outputs (the code registered at
+P0's rise, so a change of code cannot pass a transitional tap); ab_pll takes IBCP and IBVCO; ab_ramp ramps from
+0 V (no 0.2 V pedestal: ab_pwm's input pairs work down to 0 V).
+
+## States
+
+| state | when | bridge | PLL |
+|---|---|---|---|
+| OFF | EN low | gates off (passive diodes); OVP may turn both low sides on | off, VCTRL preset |
+| ACQUIRE | EN high, RUN low, TMODE low | both low sides on (D = 0), so REF is the i*R_on crossing | gear high (4x pump) |
+| RUN | set by LOCK, latched; cleared by EN low, NOREF (REF missing 4 periods) or TMODE | pulses from P0/P8, duty from the EA, D = 1 at entry | gear low |
+| TEST | TMODE high | gates off (OVP still acts) | REF = TCLK |
+
+OVP: above 4.26 V both low sides turn on until 4.24 V, whatever EN, LOCK or TMODE.
+
+## Phase codes
+
+| emf (V peak) | corner | code | D (est.) | coil current (est.) |
+|---|---|---|---|---|
+| 6.5 | ss_cold | 2 | 0.62 | 0.23 A pk |
+| 7.75 | tt | 3 | 0.94 | 0.39 A pk |
+| 9 | ss_hot, ff_cold | 4 | 0.81 | 0.64 A pk |
+
+Codes 0-7 are power codes (leg A on taps 0-7, leg B on 8-15); codes 8-15 reverse the power flow and are for
+test mode only: in operation they are non-power codes, and the receiver stays safe there (OVP bounds VOUT)
+though it does not deliver power. A pulse never ends before the floor tap (P4/P12: D >= 0.5), which keeps the
+loop above the peak of P(D), where a longer pulse delivers less power.
+
+## Key parameters
+
+| parameter | value |
+|---|---|
+| switching frequency | 6.78 MHz (T = 147.49 ns), tap step T/16 = 9.22 ns |
+| bridge | QN 18 mm, QP 33 mm, L = 0.5 um (g5v0d10v5) |
+| ramp | 0 to 1.2 V in T/2 (19 uA into a 1 pF MIM) |
+| EA | two-stage Miller OTA, VOUT/3.5 against VREF, mid-band gain 84, zero 7.6 kHz, pole 120 kHz |
+| OVP | 4.26 V rising, 4.24 V falling |
+| ZCD | ~10 mV hysteresis, ZC held high >= 14 ns |
+
+## How to run
+
+Needs ngspice 45, the sky130A kit under $PDK_ROOT, Python 3 with numpy and pytest, GNU make, and the
+project's sign-off tool `signoff` (installed on the machine; `signoff help`). Only a `signoff run` whose last
+line is SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed is on the pending list.
+
+    make rectifier                      # the whole receiver at tt: efficiency, VOUT, control current, losses
+    make sim BENCH=pll CORNER=ss_cold   # one bench at one corner
+    make test                           # what CI runs (.ci/run): pytest, then signoff run on signoff/*.toml
+    make step | make ovp | make startup # runs outside CI; results in docs/outside_ci.md
+
+Files: `ip/` one block a file (hand-written SPICE, sizes explained beside each device); `bench/` the decks
+and the coil fixture (`fixture.spice`); `bench/blocks/` block decks used while designing; `tools/` the
+measurements .meas cannot make (with tests in `tests/`); `signoff/` the configuration, the locked limits
+and the pending list; `docs/` failures, the review table and runs outside CI; `doc/design_review.rst` the
+cases of the second review.
+
+References (cited, not included): "A Cost-Effective Adaptive Rectifier for Low Power Loosely Coupled
+Wireless Power Transfer Systems" (Ozalevli et al.), Sec. III (principle, deglitch and hysteresis of the
+zero-crossing comparator, PLL compensation); "Design of a Single-Stage Wireless Charger with
+92.3%-Peak-Efficiency for Portable Devices Applications" (Cheng et al.).
