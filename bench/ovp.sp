@@ -29,8 +29,8 @@ clock LOCK 0 2p
 * C_OUT starts just under the OVP trip, so the passive bridge reaches it within the run
 .ic v(VOUTB)=4.2 v(VCOUT)=4.2 v(VOUT)=4.2 v(VDRV)=4.2
 .ic v(xrx.RUN)=0 v(xrx.xtim.RUNQB)={vdd}
-.option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=40 klu
-.tran 2n {tend}
+.option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=20 klu
+.tran 2n {tend} 0 0.25n
 .meas tran vout_max_v max v(VOUTB) from=0.5u to={tend}
 .meas tran vout_min_v min v(VOUTB) from=0.5u to={tend}
 .meas tran vout_end_v find v(VOUTB) at={tend}

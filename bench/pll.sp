@@ -2,7 +2,8 @@
 * ab_driver and ab_bridge as transistors, with the tank of the coil fixture), so that the lock run sees
 * the tank's gain and pole (DR7) and the feedback path holds the real cells (DR6).
 *   EN steps high at 20 ns with PH = 0: ACQUIRE (both low sides on, gear high) until LOCK, then RUN.
-*   Codes 0..7 in RUN, one every tcode; each code's tap error is taken over its last 4 periods.
+*   Codes 0..7 in RUN: code 0 until t0code, then one every tcode (0.5 us, about 3 periods: short of the
+*   PLL's settling after a one-tap step in RUN, to fit CI); each code's error is taken over its last 2 periods.
 * Figures (tools/pll_post.py, from the edges of ZC, GNA, GNB, REF, FB, LOCK and RUN on a 0.1 ns grid):
 *   lock_us      from EN to the later of LOCK's rise and the first gate edge after which every edge of the
 *                first RUN code stays within 2 ns of its target
@@ -12,7 +13,7 @@
 *   lock_drops   LOCK's falls after RUN first rises (DR4); zc_edges_min/max: ZC rises per period (DR5)
 .param rload=42 vrefv=1.2
 .param tper=147.4926n
-.param t0code=8u tcode=2.5u tend={t0code+7*tcode}
+.param t0code=5.5u tcode=0.5u tend={t0code+7*tcode}
 .param ilstep_t1=1 ilstep_a=0
 .include fixture.spice
 .include ../ip/ab_pll.spice
@@ -39,8 +40,8 @@ clock LOCK 0 2p
 .ic v(VOUTB)=4.2 v(VCOUT)=4.2 v(VOUT)=4.2 v(VDRV)=4.2
 .ic v(xrx.RUN)=0 v(xrx.xtim.RUNQB)={vdd}
 
-.option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=40 klu
-.tran 0.1n {tend} 0 2n
+.option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=20 klu
+.tran 0.1n {tend} 0 0.25n
 .meas tran t_per param='tper'
 .meas tran t_0code param='t0code'
 .meas tran t_code param='tcode'

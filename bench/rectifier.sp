@@ -12,7 +12,7 @@
 .param rload=42 vrefv=1.2
 .param tper=147.4926n
 .param step=0
-.param tw1={34*tper} nwin=20 tw2={tw1+nwin*tper}
+.param tw1={40*tper} nwin=16 tw2={tw1+nwin*tper}
 .param ts1={tw2+tper} ts2={step > 0 ? ts1 : 1} tend={step > 0 ? ts2+100*tper : tw2+tper}
 .param ilstep_t1={ts2} ilstep_a=10m
 * phase code from the table on emf: 6.5 V -> 2, 7.75 V -> 3, 9 V -> 4
@@ -45,8 +45,8 @@ clock LOCK 0 2p
 .ic v(VOUTB)=4.2 v(VCOUT)=4.2 v(VOUT)=4.2 v(VDRV)=4.2
 .ic v(xrx.RUN)=0 v(xrx.xtim.RUNQB)={vdd}
 
-.option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=40 klu
-.tran 2n {tend}
+.option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=20 klu
+.tran 2n {tend} 0 0.25n
 
 * efficiency window
 .meas tran ecoil integ par('(v(COIL1)-v(COIL2))*i(vmac1)') from={tw1} to={tw2}

@@ -16,7 +16,9 @@
 * characterised per corner).
 *
 * Ports: UP DN (from ab_pfdcp), REF, FB, EN (high = run), VDD, VSS, LOCK, NOREF.
-* Simulated in the loop: bench/blocks/pll_core.sp (LOCK from EN; NOREF not yet exercised there).
+* Simulated in the loop: bench/blocks/pll_core.sp: LOCK rose 3.76 us (code 0) and 1.69 us (code 5)
+* after EN at tt, 4.79 us at ss_cold (code 0), and NOREF stayed low with REF present. Not yet
+* exercised: LOCK dropping, NOREF asserting, the timer thresholds per corner.
 *
 .subckt ab_lockdet UP DN REF FB EN VDD VSS LOCK NOREF
 xe0 UP DN VSS VSS VDD VDD eb sky130_fd_sc_hd__xnor2_1

@@ -19,7 +19,10 @@
 * Ports: REF, FB (rising edges compared), EN (high = run), GEAR (high = 4x pump), IB (10 uA into the
 *        pin), VDD, VSS, VCTRL (to the VCO), UP, DN (PFD outputs, to the lock detector).
 * Budget: acquisition crossover ~500 kHz, PM >= 55 deg, static phase error <= 0.4 ns, <= 80 uA.
-* Simulated in the loop only: bench/blocks/pll_core.sp.
+* Simulated in the loop only (bench/blocks/pll_core.sp, GEAR high, 12 ns bench replica delay): static
+* phase error (FB - REF, mean of 4 periods at 5.3-5.8 us) -0.85 ns (code 0) and -0.33 ns (code 5) at tt,
+* +1.68 ns (code 0) at ss_cold: over the 0.4 ns budget, and possibly not yet settled. GEAR low, the AC
+* loop (crossover, phase margin) and mismatch not simulated.
 *
 .subckt ab_pfdcp REF FB EN GEAR IB VDD VSS VCTRL UP DN
 * --- PFD ---

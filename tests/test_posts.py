@@ -117,3 +117,15 @@ def test_rectifier_post_garbled_data_fails(tmp_path):
     (tmp_path / "rectifier_slow.txt").write_text("0 4.2 0 0\n1e-9 4.2 nonsense 0 1\n")
     with pytest.raises(waves.MeasureError):
         rectifier_post.measure(tmp_path)
+
+
+def test_pll_post_leaves_out_tap_error_when_targets_are_missing(tmp_path):
+    _write_pll_log(tmp_path)
+    t = np.arange(0, 8e-6, 0.1e-9)
+    zc = np.where((t % T) < T / 2, 1.8, 0.0)
+    flat = np.full_like(t, 4.2)          # gates never switch: RUN never came
+    cols = np.column_stack([t, zc, flat, flat, zc, zc, np.zeros_like(t), np.zeros_like(t), flat])
+    np.savetxt(tmp_path / "pll_edges.txt", cols)
+    out = pll_post.measure(tmp_path)
+    assert "tap_err_ns" not in out and out["tap_targets_seen"] == 0
+    assert out["locked"] == 0 and out["lock_us"] == pytest.approx(8.0, abs=0.05)

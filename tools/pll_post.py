@@ -70,13 +70,15 @@ def measure(folder):
     errors = []
     for k, (start, end) in enumerate(windows):
         for falls, target in ((gna, k * per / 16), (gnb, (k + 8) * per / 16)):
-            last = falls[(falls >= max(start, end - 4 * per)) & (falls < end)]
+            last = falls[(falls >= max(start, end - 2 * per)) & (falls < end)]
             if len(last) == 0:
-                raise waves.MeasureError(f"code {k}: no gate edges in its last four periods")
+                continue  # no gate edge for this target: tap_err_ns is then not printed (a miss)
             e = edge_errors(last, zc, target)
             errors.append(worst_abs(e))
             out[f"err_code{k}_{'a' if target < per / 2 else 'b'}_ns"] = 1e9 * worst_abs(e)
-    out["tap_err_ns"] = 1e9 * abs(worst_abs(errors))
+    out["tap_targets_seen"] = len(errors)
+    if len(errors) == 16:
+        out["tap_err_ns"] = 1e9 * abs(worst_abs(errors))
     # lock: code 0's edges, from RUN on
     locked = len(run_rise) > 0 and len(lock_rise) > 0
     if locked:

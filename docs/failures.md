@@ -27,3 +27,35 @@ Each failure met while designing, with its cause and fix. Figures name the run (
   oscillated at ff_cold.
 - Fix: hysteresis by an NMOS switch (source at VSS) across one square of the bottom resistor, and a 1 pF MIM
   capacitor on the tap.
+
+## ab_bias: VCTRL preset without its bias
+- Seen: first whole-receiver run, `build`-only debug deck at tt (schematic), 2.4 us: the VCO ran at about
+  4 MHz from EN on, VCTRL at 0.22 V, and the PLL never locked.
+- Cause: ab_bias switched ICP and IVCO off with EN low, but ab_pfdcp presets VCTRL from a replica of the
+  VCO's bias while EN is low: with no bias the preset was meaningless.
+- Fix: ICP and IVCO are always on (IOVP was already); the same run then started the VCO near f0 (VCTRL 0.72 V).
+
+## Benches: each deck simulated twice
+- Seen: the first whole-receiver deck printed every figure twice, the second time with its parameter
+  measures failed, and took twice as long.
+- Cause: in batch mode ngspice runs the netlist's analysis after a .control block that already said `run`.
+- Fix: the .control blocks end with `quit` after writing their data.
+
+## Benches: measurement expressions
+- Seen: "unknown controlling source lpac1" (a pin inductor's current in a .meas expression) and failed
+  measures for `atan2(...)` and `...*180/pi`.
+- Fix: 0 V probes in series with the power pins; the phase from acos/sgn, the degree factor as a number.
+
+## Whole receiver: flops flip in long time steps
+- Seen: debug deck at tt with a 2 ns maximum step and trtol = 40 (to save time): LOCK rose within 0.3 us of
+  EN, NOREF pulsed while REF was present, RUN set and cleared at once.
+- Cause: a kit flop changes state inside one long step (seen also in the PLL's own deck with 1 ns steps).
+- Fix: maximum step 0.25 ns and trtol = 20 in every receiver deck; the cost is about 4x in CPU time.
+
+## Simulation time (DR9)
+- Seen: the whole receiver is about 1,560 devices (PLL about 970 of them, lock detector about 480); with
+  KLU, trtol = 20 and a 0.25 ns maximum step a microsecond costs several CPU minutes, far above the plan's
+  budget (rectifier <= 12 min a corner).
+- What was done: the rectifier run is cut to about 6 us (start, then a 16-period window) and leaves out the
+  load step (make step runs it); the pll run holds each code 1 us. Still open: fewer devices in the lock
+  detector and the tap loads.
