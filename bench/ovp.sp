@@ -33,6 +33,6 @@ clock LOCK 0 2p
 .tran 2n {tend} 0 0.25n
 .meas tran vout_max_v max v(VOUTB) from=0.5u to={tend}
 .meas tran vout_min_v min v(VOUTB) from=0.5u to={tend}
-.meas tran vout_end_v find v(VOUTB) at={tend}
+.meas tran vout_end_v find v(VOUTB) at={tend-2n}
 .meas tran ovp_first_us when v(xrx.OVP)={vdd/2} rise=1
 .end

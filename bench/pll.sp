@@ -47,12 +47,11 @@ clock LOCK 0 2p
 .meas tran t_code param='tcode'
 .meas tran t_end param='tend'
 .meas tran v_dd param='vdd'
-.meas tran vout_end find v(VOUTB) at={tend}
 
 .control
 set num_threads=1
 run
-rusage totaltime
+rusage time
 set wr_singlescale
 linearize v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV)
 wrdata pll_edges.txt v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV)

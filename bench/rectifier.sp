@@ -58,7 +58,9 @@ clock LOCK 0 2p
 .meas tran vc2 find v(VCOUT) at={tw2}
 .meas tran pin_mw param='1000*(ecoil+evdd+evref+eibias)/(tw2-tw1)'
 .meas tran pload_mw param='1000*(eload + 0.5*22u*(vc2*vc2-vc1*vc1))/(tw2-tw1)'
-.meas tran efficiency_pct param='100*pload_mw/pin_mw'
+* efficiency only where power flows from the coil to the load: with P_in or P_load at or below zero (the
+* bridge pushing power back into the coil, or C_OUT carrying the load) it is printed as -1, a miss
+.meas tran efficiency_pct param='(pin_mw > 0 && pload_mw > 0) ? 100*pload_mw/pin_mw : -1'
 .meas tran vout_avg_v avg v(VOUTB) from={tw1} to={tw2}
 .meas tran iout_ma param='1000*eload/(tw2-tw1)/vout_avg_v'
 .meas tran icout_ma param='1000*22u*(vc2-vc1)/(tw2-tw1)'
@@ -94,7 +96,7 @@ clock LOCK 0 2p
 .control
 set num_threads=1
 run
-rusage totaltime
+rusage time
 set wr_singlescale
 linearize v(VOUTB) v(LOCK) v(xrx.RUN) v(xrx.VERR)
 wrdata rectifier_slow.txt v(VOUTB) v(LOCK) v(xrx.RUN) v(xrx.VERR)

@@ -30,6 +30,6 @@ clock LOCK 0 2p
 .ic v(xrx.RUN)=0 v(xrx.xtim.RUNQB)={vdd}
 .option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=20 klu
 .tran 2n {tend} 0 0.25n
-.meas tran vout_end_v find v(VOUTB) at={tend}
+.meas tran vout_end_v find v(VOUTB) at={tend-2n}
 .meas tran vout_max_v max v(VOUTB) from=0 to={tend}
 .end

@@ -128,4 +128,4 @@ def test_pll_post_leaves_out_tap_error_when_targets_are_missing(tmp_path):
     np.savetxt(tmp_path / "pll_edges.txt", cols)
     out = pll_post.measure(tmp_path)
     assert "tap_err_ns" not in out and out["tap_targets_seen"] == 0
-    assert out["locked"] == 0 and out["lock_us"] == pytest.approx(8.0, abs=0.05)
+    assert out["locked"] == 0 and "lock_us" not in out   # no lock: no figure that could pass the row

@@ -90,3 +90,12 @@ def test_log_values_needs_every_name(tmp_path):
     assert waves.log_values(log, ["t_ts2"])["t_ts2"] == pytest.approx(1.234e-5)
     with pytest.raises(waves.MeasureError):
         waves.log_values(log, ["t_ts2", "t_end"])
+
+
+def test_run_post_fails_without_a_folder_or_with_a_bad_one(tmp_path, capsys):
+    def measure(folder):
+        raise waves.MeasureError("nothing there")
+    assert waves.run_post(measure, "x", ["x"], {}) == 2
+    assert waves.run_post(measure, "x", ["x", str(tmp_path)], {}) == 1
+    assert waves.run_post(lambda folder: {"a": 1.5}, "x", ["x"], {"SIGNOFF_DIR": str(tmp_path)}) == 0
+    assert "a = 1.5" in capsys.readouterr().out

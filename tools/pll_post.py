@@ -2,8 +2,8 @@
 
 Reads run.log (the deck's window times) and pll_edges.txt (ZC, GNA, GNB, REF, FB, LOCK, RUN and VDRV on
 a uniform grid) in $SIGNOFF_DIR, or the folder given as the first argument. Definitions are in
-bench/pll.sp's header. A lock that never happens is printed as the run's length (a miss), with
-locked = 0.
+bench/pll.sp's header. A lock that never happens leaves lock_us unprinted (the row then misses), with
+locked = 0; likewise pullin_us.
 """
 import os
 import sys
@@ -89,14 +89,16 @@ def measure(folder):
         settled = settled_from(falls, e, TOLERANCE, windows[0][1])
         locked = settled is not None
     out["locked"] = int(locked)
-    out["lock_us"] = 1e6 * ((max(lock_rise[0], settled) if locked else p["t_end"]) - T_EN)
+    if locked:  # no lock within the run: lock_us is not printed, so the row misses
+        out["lock_us"] = 1e6 * (max(lock_rise[0], settled) - T_EN)
     # pull-in: REF/FB within T/8
     if len(ref) and len(fb):
         pair = edge_errors(fb, ref, 0.0)
         pulled = settled_from(fb, pair, per / 8, windows[0][1])
     else:
         pulled = None
-    out["pullin_us"] = 1e6 * ((pulled if pulled is not None else p["t_end"]) - T_EN)
+    if pulled is not None:
+        out["pullin_us"] = 1e6 * (pulled - T_EN)
     out["lock_drops"] = int(np.sum(waves.crossings(t, d["lock"], half, "fall") > run_rise[0])) if len(run_rise) else -1
     # ZC rising edges per period after RUN, windows centred away from the edges
     if len(run_rise):
@@ -110,20 +112,5 @@ def measure(folder):
     return out
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("pll_post: no folder (SIGNOFF_DIR unset)", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(folder)
-    except waves.MeasureError as error:
-        print(f"pll_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(waves.run_post(measure, "pll_post", sys.argv, os.environ))

@@ -51,20 +51,5 @@ def measure(folder):
 
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("rectifier_post: no folder (SIGNOFF_DIR unset)", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(folder)
-    except waves.MeasureError as error:
-        print(f"rectifier_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(waves.run_post(measure, "rectifier_post", sys.argv, os.environ))

@@ -6,6 +6,7 @@ is never returned as a zero.
 """
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -138,3 +139,20 @@ def step_phase_margin(time, value, t_step, period):
     delta = math.log(abs(peak1) / abs(peak2))
     zeta = delta / math.sqrt(math.pi ** 2 + delta ** 2)
     return zeta_to_pm(min(zeta, 1.0)), zeta, True
+
+
+def run_post(measure, name, argv, environ):
+    """The command line of a bench's post script: measure the folder in argv[1] or $SIGNOFF_DIR, print
+    each figure as 'name = value', and exit non-zero (printing why) when a measurement cannot be made."""
+    folder = argv[1] if len(argv) > 1 else environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: no folder (SIGNOFF_DIR unset)", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(folder)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0

@@ -6,13 +6,13 @@ figure on transistors (schematic view) today; the figure itself is in the README
 
 | id | finding (short) | test or run | status |
 |---|---|---|---|
-| DR1 | duty clamp leaves only the high-current branch | `rectifier` prints icoil_pk_a, vbridge_lag_deg (the bridge fundamental's lag behind the coil current) and efficiency_pct, at every corner | covered now (tt figures in the README; other corners run in CI) |
+| DR1 | duty clamp leaves only the high-current branch | `rectifier` prints icoil_pk_a, vbridge_lag_deg (the bridge fundamental's lag behind the coil current) and efficiency_pct, at every corner | covered now: at ss_hot 0.68 A peak, the bridge 70.7 deg behind the current, 75.2 % (schematic); at tt the run misses (see output_typ in signoff/pending) |
 | DR2 | loop sign and start on the wrong branch | floor tap in ab_timing (pulse never ends before P4/P12); EA held at D = 1 until RUN (ab_ea); settled D, coil current and slope sign from an EN step: `make startup` | partly: floor tap and hold built and simulated in block decks; the EN-step run needs the UVLO and is not run yet |
 | DR3 | passive state over-charges VOUT | ab_ovp (4.26/4.24 V, always on) and LSON in ab_timing; `make ovp` at ss_hot and ff_cold, 9 V, 210 Ohm, EN low then high | block built (bench/blocks/ovp.sp at four corners); the receiver run is a make target, not run yet |
-| DR4 | lock hand-off cycles the bridge | RUN latched (ab_timing), LOCK hysteresis (ab_lockdet); `rectifier` and `pll` print lock_drops | covered now |
-| DR5 | BLANK opens the sense one driver delay early | ab_zcd's sense switch gated by GNA itself, input held positive while blanked; `pll` prints zc_edges_min/max (ZC rises per period) over codes 0-7 | covered now for the edge count; the 1 ns margin from AC1's crossing to blanking is not measured yet |
+| DR4 | lock hand-off cycles the bridge | RUN latched (ab_timing), LOCK hysteresis (ab_lockdet); `rectifier` and `pll` print lock_drops | covered now; the runs show misses: one LOCK drop after RUN at tt in both benches, RUN dropped 4 times at ss_hot (rectifier); listed with output and tap_error |
+| DR5 | BLANK opens the sense one driver delay early | ab_zcd's sense switch gated by GNA itself, input held positive while blanked; `pll` prints zc_edges_min/max (ZC rises per period) over codes 0-7 | covered now for the edge count, which misses: 2 ZC rises in one period at tt (pll, codes 6-7 after LOCK dropped); the 1 ns margin from AC1's crossing to blanking is not measured yet |
 | DR6 | feedback path leaves out ab_timing's cells | ab_drvrep holds copies of the REF mux and the set cell; `pll` holds ab_timing, ab_driver and ab_bridge in place and prints tap_err_ns | covered now |
 | DR7 | loop gains move with the operating point | C_OUT 22 uF in the fixture; ramp slope from IB and a MIM cap; gear in ab_pfdcp; `rectifier` prints pm_deg; the model's 20-100-20 mA steps | pm_deg covered now; the model is not built yet |
 | DR8 | loss budget left out pins and gate charge | `rectifier` prints the loss split (pgate_mw, ppins_mw, pctrl_mw, prest_mw); `bridge` prints rds_n_mohm, rds_p_mohm, qg_nc, pgate_mw | covered now |
-| DR9 | simulation budget | `rectifier` and `pll` print cpu_s_per_us; the CI's wall time is printed by .ci/run and recorded in the README | covered now |
-| DR10 | lock budget at the extreme corners | VCTRL preset and gear (ab_pfdcp); `pll` prints pullin_us and lock_us separately at every corner | covered now |
+| DR9 | simulation budget | `rectifier` and `pll` print cpu_s_per_us; the CI's wall time is printed by .ci/run | covered now: about 6 CPU-minutes per simulated us (README), far over the plan's budget; docs/failures.md says what was cut |
+| DR10 | lock budget at the extreme corners | VCTRL preset and gear (ab_pfdcp); `pll` prints pullin_us and lock_us separately at every corner | covered now: tt pull-in 0.44 us, lock 5.07 us; ss_cold no lock in 9 us (listed under lock_time) |
