@@ -4,8 +4,9 @@
 *   fringe) gives about 16.5 mV/ns, 1.2 V at T/2.
 *   D = VERR / 1.2 V up to the floor tap; the slope depends only on IB (an input from the reference)
 *   and the MIM capacitance (+-~10 % over corners), so the modulator gain spreads far less than 1.5x.
-*   The architecture's 0.2 V pedestal is dropped: ab_pwm's input stage works down to 0 V, and a reset to
-*   VSS needs no low-impedance 0.2 V level.
+*   The architecture's 0.2 V pedestal is dropped: a reset to VSS needs no low-impedance 0.2 V level, and
+*   while RAMP is below 0.2 V it is below every VERR the loop uses, so PWMO is low there whatever ab_pwm's
+*   input range (its NMOS and PMOS pairs were simulated for VERR 0.4 to 1.3 V).
 * Ports: RRST IB VDD VSS RAMP.  Budget <= 60 uA (here 10 uA IB + 10 uA mirror + 19 uA ramp).
 .subckt ab_ramp RRST IB VDD VSS RAMP
 * IB (10 uA in) -> NMOS diode -> PMOS diode -> ramp mirror

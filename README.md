@@ -92,7 +92,7 @@ Changes of ports against the plan, and why: ab_rx has the VDRV pad (keeps the br
 out of the drivers' rail and lets the bench measure gate-drive power); ab_timing also has LSON and GATEN
 outputs (the drivers' low-side-on and enable), PH0..PH3 inputs and PHR0..PHR3 outputs (the code registered at
 P0's rise, so a change of code cannot pass a transitional tap); ab_pll takes IBCP and IBVCO; ab_ramp ramps from
-0 V (no 0.2 V pedestal: ab_pwm's input pairs work down to 0 V).
+0 V (no 0.2 V pedestal: below 0.2 V the ramp is under every VERR the loop uses, so PWMO is low there).
 
 ## States
 

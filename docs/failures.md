@@ -29,7 +29,7 @@ Each failure met while designing, with its cause and fix. Figures name the run (
   capacitor on the tap.
 
 ## ab_bias: VCTRL preset without its bias
-- Seen: first whole-receiver run, `build`-only debug deck at tt (schematic), 2.4 us: the VCO ran at about
+- Seen: first whole-receiver run, a debug copy of the rectifier deck (not committed) at tt (schematic), 2.4 us: the VCO ran at about
   4 MHz from EN on, VCTRL at 0.22 V, and the PLL never locked.
 - Cause: ab_bias switched ICP and IVCO off with EN low, but ab_pfdcp presets VCTRL from a replica of the
   VCO's bias while EN is low: with no bias the preset was meaningless.
@@ -47,7 +47,7 @@ Each failure met while designing, with its cause and fix. Figures name the run (
 - Fix: 0 V probes in series with the power pins; the phase from acos/sgn, the degree factor as a number.
 
 ## Whole receiver: flops flip in long time steps
-- Seen: debug deck at tt with a 2 ns maximum step and trtol = 40 (to save time): LOCK rose within 0.3 us of
+- Seen: the same debug copy at tt with a 2 ns maximum step and trtol = 40 (to save time): LOCK rose within 0.3 us of
   EN, NOREF pulsed while REF was present, RUN set and cleared at once.
 - Cause: a kit flop changes state inside one long step (seen also in the PLL's own deck with 1 ns steps).
 - Fix: maximum step 0.25 ns and trtol = 20 in every receiver deck; the cost is about 4x in CPU time.
