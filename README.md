@@ -45,11 +45,11 @@ reproduced by CI). "pending" rows are in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| output (vout_v, rectifier) | 4.116-4.284 V | miss (4.158 V mean, C_OUT -140 mA) | miss | miss (4.161 V, C_OUT -3.2 mA) | see CI | pending |
-| efficiency (rectifier, schematic) | >= 80 % tt, >= 72 % | miss (coil power < 0) | miss (coil power < 0) | 75.2 % | see CI | pending |
+| output (vout_v, rectifier) | 4.116-4.284 V | miss (4.158 V mean, C_OUT -140 mA) | miss | miss (4.161 V, C_OUT -3.2 mA) | miss (4.164 V, C_OUT +113 mA, D 0.56) | pending |
+| efficiency (rectifier, schematic) | >= 80 % tt, >= 72 % | miss (coil power < 0) | miss (coil power < 0) | 75.2 % | 90.9 % (C_OUT charging, counted) | pending |
 | control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.437 mA | - | - | - | met |
-| lock time (lock_us, pll) | <= 10 us | 5.07 us | no lock in 9 us | not settled | see CI | pending |
-| tap error (tap_err_ns, pll) | <= 2 ns | 72 ns | no RUN | codes 4-7 lost | see CI | pending |
+| lock time (lock_us, pll) | <= 10 us | 5.07 us | no lock in 9 us | not settled | no lock in 9 us | pending |
+| tap error (tap_err_ns, pll) | <= 2 ns | 72 ns | no RUN | codes 4-7 lost | no RUN | pending |
 | ZCD delay (delay_ns, zcd) | <= 4 ns | 2.92 ns | 3.15 ns | 3.47 ns | 2.48 ns | met (schematic; extracted once drawn) |
 | ZCD current (idd_ua, zcd) | <= 300 uA | 158 uA | 142 uA | 165 uA | 147 uA | met |
 | ZCD offset (offset_mv, zcd, 40 samples at tt) | +/-15 mV at 3 sigma | mean 0.93 mV, sigma 3.15 mV: -8.5 to +10.4 mV | | | | met (schematic mismatch) |
@@ -63,9 +63,9 @@ Other figures (schematic):
 |---|---|---|
 | loss split at ss_hot (mW) | gate 20.2, pins 16.4, control 0.70, switches and rest 94.6 (of 531 in, 399 out) | rectifier, ss_hot |
 | coil current, bridge lag at ss_hot | 0.68 A peak, bridge fundamental 70.7 deg behind the current, D = 0.78 | rectifier, ss_hot |
-| bridge R_on, N / P | 104 / 174 mOhm (tt), 136 / 219 mOhm (ss_hot) | bridge |
-| gate charge per cycle, both legs | 0.666 nC (tt), 19.0 mW at 4.2 V | bridge |
-| dead time (smallest) | 1.53 ns (tt), 1.26 ns (ff_cold) | bridge |
+| bridge R_on, N / P | 104 / 174 mOhm (tt), 136 / 219 mOhm (ss_hot) | bridge (signoff sim, each corner; signoff run skips it: no row uses it) |
+| gate charge per cycle, both legs | 0.666 nC (tt), 19.0 mW at 4.2 V | bridge (signoff sim) |
+| dead time (smallest) | 1.53 ns (tt), 1.26 ns (ff_cold) | bridge (signoff sim) |
 | replica tracking error (IN to GN fall vs IN to FB) | -0.03 to +0.11 ns over corners and VOUT 3.8-4.6 V | bench/blocks/driver.sp |
 | VCO range at tt | 4.08 to 17.1 MHz, preset 6.86 MHz; tap spacing error 0.11 ns | bench/blocks/pll_vco.sp |
 | OVP trips | 4.260 / 4.240 V (tt), sigma 6.4 mV (8 samples) | bench/blocks/ovp.sp |
