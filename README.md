@@ -70,7 +70,7 @@ Other figures (schematic):
 | VCO range at tt | 4.08 to 17.1 MHz, preset 6.86 MHz; tap spacing error 0.11 ns | bench/blocks/pll_vco.sp |
 | OVP trips | 4.260 / 4.240 V (tt), sigma 6.4 mV (8 samples) | bench/blocks/ovp.sp |
 | PWM delay | 2.1-4.9 ns over corners (VERR 0.4-1.3 V) | bench/blocks/pwm.sp |
-| simulation cost (DR9) | about 6 CPU-minutes per simulated us for the whole receiver (rectifier 8.4 us and pll 9 us: 55-60 CPU-minutes each at tt) | full signoff run, process CPU time |
+| simulation cost (DR9) | about 6 CPU-minutes per simulated us for the whole receiver (rectifier 8.4 us and pll 9 us: 55-80 CPU-minutes each); the whole signoff run took 81 min on 8 cores (474 CPU-minutes), over the 30-minute aim | full signoff run, process CPU time |
 
 ## Signal interface (ab_rx)
 
