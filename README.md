@@ -8,8 +8,9 @@ that the coil sees, so the receiver regulates without a post-regulator. The gate
 a replica in the PLL's feedback (ab_drvrep), so edges stay on their tap across corners.
 
 The bridge and drivers are g5v0d10v5 devices on VOUT; the control runs on a 1.8 V rail. This release is
-the first cut: the whole receiver as hand-written transistor schematics with estimated wire loads, working
-at the typical corner. Corners and mismatch are closed next; then ab_zcd is drawn; then the real-number
+the first cut: the whole receiver as hand-written transistor schematics with estimated wire loads. It does
+not yet regulate at the typical corner: it locks and enters RUN, then the bridge's edges drift and C_OUT
+discharges (see the results and `signoff/pending`). Corners and mismatch are closed next; then ab_zcd is drawn; then the real-number
 model and the test-mode logic. What is not built or not met is listed in `signoff/pending`.
 
 ## Block diagram
@@ -40,8 +41,8 @@ the run that made it: `signoff sim signoff/alert_bridge.toml BENCH --corner CORN
 named). The whole table at every corner is printed by `signoff run signoff/alert_bridge.toml` in CI.
 
 Rows of the specification (limits from `signoff/alert_bridge.limits.toml`). Run: the full
-`signoff run signoff/alert_bridge.toml` of this release (schematic view, every corner; its figures are
-reproduced by CI). "pending" rows are in `signoff/pending` with their reasons.
+`signoff run signoff/alert_bridge.toml` of this release (schematic view, every corner), made before the
+last changes to the decks' measurement lines; CI runs the same benches again. "pending" rows are in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
