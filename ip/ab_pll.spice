@@ -4,8 +4,8 @@
 * selected tap FBTAP after the gate-path replica outside this level. At lock FBTAP leads REF by the
 * replica delay, and P0 rises k*T/16 after FBTAP's locked edge, k = PH[3:0] (FBTAP = P[(16-k) mod 16]).
 * The charge pump takes IBCP, the VCO IBVCO (10 uA into each pin). P0 P4 P8 P12 leave this level (to
-* ab_timing and the ramp reset: two kit gate inputs each); the other twelve taps carry dummy loads of
-* two kit inv_1 inputs each, and every tap has the same wire estimate, so the 16 taps are loaded alike.
+* ab_timing: one kit gate input each); the other twelve taps carry a capacitor of one gate input, and every
+* tap has the same wire estimate, so the 16 taps are loaded alike.
 *
 * Ports: REF FB EN GEAR IBCP IBVCO VDD VSS PH0 PH1 PH2 PH3 P0 P4 P8 P12 FBTAP VCTRL LOCK NOREF
 * Simulated: bench/blocks/pll_core.sp (lock from EN, static phase error, per code and gear), schematic
@@ -18,31 +18,21 @@ xpfd REF FB EN GEAR IBCP VDD VSS VCTRL UP DN ab_pfdcp
 xvco VCTRL EN IBVCO VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 ab_vco
 xmux P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 PH0 PH1 PH2 PH3 VDD VSS FBTAP ab_tapmux
 xld UP DN REF FB EN VDD VSS LOCK NOREF ab_lockdet
-* dummy tap loads: two kit gate inputs, as P0/P4/P8/P12 see outside
-xd1a P1 VSS VSS VDD VDD nc1a sky130_fd_sc_hd__inv_1
-xd1b P1 VSS VSS VDD VDD nc1b sky130_fd_sc_hd__inv_1
-xd2a P2 VSS VSS VDD VDD nc2a sky130_fd_sc_hd__inv_1
-xd2b P2 VSS VSS VDD VDD nc2b sky130_fd_sc_hd__inv_1
-xd3a P3 VSS VSS VDD VDD nc3a sky130_fd_sc_hd__inv_1
-xd3b P3 VSS VSS VDD VDD nc3b sky130_fd_sc_hd__inv_1
-xd5a P5 VSS VSS VDD VDD nc5a sky130_fd_sc_hd__inv_1
-xd5b P5 VSS VSS VDD VDD nc5b sky130_fd_sc_hd__inv_1
-xd6a P6 VSS VSS VDD VDD nc6a sky130_fd_sc_hd__inv_1
-xd6b P6 VSS VSS VDD VDD nc6b sky130_fd_sc_hd__inv_1
-xd7a P7 VSS VSS VDD VDD nc7a sky130_fd_sc_hd__inv_1
-xd7b P7 VSS VSS VDD VDD nc7b sky130_fd_sc_hd__inv_1
-xd9a P9 VSS VSS VDD VDD nc9a sky130_fd_sc_hd__inv_1
-xd9b P9 VSS VSS VDD VDD nc9b sky130_fd_sc_hd__inv_1
-xd10a P10 VSS VSS VDD VDD nc10a sky130_fd_sc_hd__inv_1
-xd10b P10 VSS VSS VDD VDD nc10b sky130_fd_sc_hd__inv_1
-xd11a P11 VSS VSS VDD VDD nc11a sky130_fd_sc_hd__inv_1
-xd11b P11 VSS VSS VDD VDD nc11b sky130_fd_sc_hd__inv_1
-xd13a P13 VSS VSS VDD VDD nc13a sky130_fd_sc_hd__inv_1
-xd13b P13 VSS VSS VDD VDD nc13b sky130_fd_sc_hd__inv_1
-xd14a P14 VSS VSS VDD VDD nc14a sky130_fd_sc_hd__inv_1
-xd14b P14 VSS VSS VDD VDD nc14b sky130_fd_sc_hd__inv_1
-xd15a P15 VSS VSS VDD VDD nc15a sky130_fd_sc_hd__inv_1
-xd15b P15 VSS VSS VDD VDD nc15b sky130_fd_sc_hd__inv_1
+* tap loads of the twelve taps that do not leave this level: one kit gate input each, as the exported
+* taps see in ab_timing (P0, P8: a mux4_1 data input, 1.5 fF in the kit's Liberty; P4, P12: a nand2_1
+* input, 2.3 fF): 2 fF each here (load (est.))
+Cload_P1 P1 VSS 2f
+Cload_P2 P2 VSS 2f
+Cload_P3 P3 VSS 2f
+Cload_P5 P5 VSS 2f
+Cload_P6 P6 VSS 2f
+Cload_P7 P7 VSS 2f
+Cload_P9 P9 VSS 2f
+Cload_P10 P10 VSS 2f
+Cload_P11 P11 VSS 2f
+Cload_P13 P13 VSS 2f
+Cload_P14 P14 VSS 2f
+Cload_P15 P15 VSS 2f
 * wire load (est.): every tap alike (the route to ab_timing for the exported ones)
 Cwire_P0 P0 VSS 10f
 Cwire_P1 P1 VSS 10f

@@ -1,13 +1,15 @@
-* ab_zcd: zero-crossing detector for the low-side switch QNA (leg A).
+* ab_zcd: zero-crossing detector for the low-side switch QNA (leg A), decision held through the blank
 *
 * Reads QNA's drain-source voltage V(SW)-V(PGND) and raises ZC when it crosses zero upward while
 * QNA conducts (coil current turning positive into AC1). ZC drives ab_timing's REF multiplexer
-* (a sky130_fd_sc_hd__mux2_1 A0 input).
+* (a sky130_fd_sc_hd__mux2_1 A0 input). While QNA is off ZC keeps the value it had when GNA fell,
+* whatever SW does; after GNA rises ZC follows the comparator only once it has settled, so the
+* bridge's own edges never make a ZC edge.
 *
 * Ports (in order):
 *   SW    QNA's drain (bridge node AC1): -0.5 V (body diode) to VOUT (up to 5.5 V)
 *   PGND  QNA's source, power ground (same DC potential as VSS)
-*   GNA   QNA's gate, 0 V = off, VOUT = on; gates the sense switch
+*   GNA   QNA's gate, 0 V = off, VOUT (2.5 to 5.5 V) = on; gates the sense switch and the blank
 *   EN    1.8 V enable, low = block off, ZC low, no bias current
 *   IB    10 uA bias current flowing into the pin (from ab_bias)
 *   VDD   1.8 V control rail (1.62 to 1.98 V)
@@ -15,20 +17,40 @@
 *   ZC    1.8 V logic output
 *
 * Structure:
-*   - Sense path: thick-oxide NMOS MS gated by GNA (passes SW only while QNA conducts, opens exactly
-*     when QNA turns off), in series with thick-oxide clamp MC gated by VDD (the comparator input INP
-*     never rises above VDD - Vt even with SW at 5.5 V and GNA still high).
-*   - While blanked (GNA low) a 1 uA pull-up holds INP at VDD, so the comparator reads "positive"
-*     and ZC stays high: exactly one ZC rising edge a period (the falling edge comes when GNA rises
-*     with V_DS negative).
-*   - Comparator: PMOS input pair at common mode near 0 V (gates at INP and PGND, no gate current,
-*     so the sense switch's resistance adds no offset), NMOS diode loads with sub-unity
-*     cross-coupling for gain, push-pull mirror second stage, inverter. About 10 mV hysteresis
-*     from the decision steering a 3 uA current between the two sides of the first stage.
-*   - Deglitch: ZC, once high, is held high for a minimum time set by a current-starved delay
-*     (about 20 ns at tt, >= 14 ns at every corner) so a glitch near the crossing can't make a
-*     second rising edge.
+*   - Sense path: thick-oxide NMOS MS gated by GNA, in series with thick-oxide clamp MC gated by
+*     VDD (INP never rises above VDD - Vt).
+*   - Blank timing: a thick-oxide follower senses GNA at about 2.0 V. LD (the latch enable) drops
+*     0.4-0.65 ns after GNA falls through 2.1 V and rises on a 2.5 uA source, passing the
+*     decision again 9-11.6 ns after GNA rises; BLANK, LD inverted at a low trip point, asserts
+*     2.3-6.2 ns after GNA falls (after the latch has closed) and releases 0.7-1.3 ns before the
+*     latch passes the decision. While BLANK is high INP is held at PGND and Y at VSS: the
+*     comparator's decision is low, a defined state from which it can only move toward the real
+*     V_DS once released (V_DS negative: stays low; positive: one rise).
+*   - Comparator: PMOS input pair at common mode near 0 V, NMOS diode loads with 0.5x
+*     cross-coupling, push-pull mirror second stage; hysteresis from a 3 uA current steered by the
+*     decision.
+*   - Logic: ZC = EN and (decision and LD, or ZC held while the deglitch timer runs, LD is low or
+*     the decision is high). The held-while-high term covers the latch's closing and opening, so
+*     neither makes a glitch. Deglitch: ZC, once high, stays high >= 14 ns.
 *
+* Simulated (schematic, corners tt / ss_cold / ss_hot / ff_cold):
+*   bench/zcd.sp (sign-off bench zcd): delay 2.46 / 2.74 / 2.95 / 2.09 ns at 5 mV overdrive;
+*     supply 235 / 217 / 241 / 228 uA (GNA held high, so the follower's 20 uA included);
+*     hysteresis 9.0 / 7.6 / 10.7 / 7.5 mV; offset 1.6 / 3.2 / 2.6 / 0.9 mV. 40 mismatch samples
+*     at tt: sigma(offset) 3.57 mV, mean +/- 3 sigma -9.6 to +11.8 mV; supply 205 to 257 uA.
+*   bench/blocks/zcd_blank.sp (GNA 1.9 ns edges, SW to 4.2 V and back in each blank): GNA falling
+*     at V_DS +20 mV (a), -20 mV (b), -30 mV (b2), and +3 mV with ZC low and SW rising as GNA
+*     passes 1.2 V (f): no ZC edge at any corner; the latch closes 0.52 / 0.49 / 0.53 / 0.48 ns
+*     before the comparator moves in (f). GNA rising at -30 mV, then V_DS through zero at
+*     30 mV/ns and at 2 mV/ns (c1, c2): one ZC rise each, 1.68 / 1.86 / 2.07 / 1.40 ns and
+*     5.49 / 6.35 / 6.81 / 4.45 ns after the crossing. GNA rising at +30 mV after (b) (d): one ZC
+*     rise, 11.1 / 13.0 / 12.6 / 9.5 ns after GNA's 2.1 V point. ZC high 22.8 / 27.0 / 25.5 /
+*     20.0 ns before following a negative V_DS (e).
+* Not simulated: mismatch at other corners or in the blank deck; GNA low for under 10 ns (BLANK
+*   then may not assert: the comparator is not forced, the latch still holds); GNA edges slower
+*   than 1.9 ns (10-90%); VOUT other than 4.2 V (the follower trips at GNA 1.96-2.01 V, DC
+*   sweep at the four corners: about 0.5 V of margin at VOUT = 2.5 V);
+*   extracted parasitics.
 * Budget: delay <= 3 ns at 5 mV overdrive (limit 4 ns), supply current <= 250 uA (limit 300 uA),
 * sigma(offset) <= 4 mV (limit 15 mV at 3 sigma). No offset trim in this cut.
 * Wire loads below are estimates (Cwire_*), to be replaced by extraction once drawn.
@@ -55,28 +77,53 @@ xmpoff PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xms SW GNA SN PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * MC: clamp gated by VDD; INP can't exceed VDD - Vt(thick); W=10, about 0.6 kOhm near 0 V
 xmc SN VDD INP PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* blanking hold: about 1 uA pull-up on INP (0.42/4 of the 10 uA unit, long L); while sensing it
-* flows through MS and MC (under 1 kOhm), under 1 mV of offset
-xmpu INP PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* blank: INP to PGND while BLANK is high (a defined input whatever SW does); minimum size, off
+* while sensing
+xmib INP BLANK PGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---------------- blank timing: GNA level, hold and release ----------------
+* MF: thick-oxide follower (gate at GNA), F = GNA - Vt, at most VDD; its 20 uA sink (two NMOS
+* units, drawn only while GNA is high) sets how fast F follows GNA down (10 uA left 0.07-0.15 ns
+* of margin in zcd_blank's case f). SVB = nand(F, EN) rises when GNA falls through about
+* 2.0 V (1.96-2.01 V over the corners, DC), above QNA's threshold, so before SW moves
+xmf VDD GNA F VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfs F NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsv F EN VSS VSS VDD VDD SVB sky130_fd_sc_hd__nand2_1
+* LD, the latch enable: a 2.5 uA PMOS source (1/4 unit) charges C_LD while GNA is high, so the
+* latch passes the decision 9-11.6 ns after GNA rises (settling time for the comparator); MLDN
+* empties it when GNA falls. C_LD: MIM 3 x 3 um, about 20 fF
+xmld LD PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmldn LD SVB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcld LD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* BLANK = not LD with a low trip point (weak L=4 PMOS against W=1 NMOS): on the way down LD
+* closes the latch first and BLANK follows 2-6 ns later; on the way up BLANK releases the
+* comparator 0.7-1.3 ns before the latch passes the decision
+xmbp BLANK LD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbn BLANK LD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------- comparator stage 1: PMOS pair, input CM near 0 V ----------------
-* tail 80 uA (8 units)
-xmpt TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail 100 uA (10 units): the 5 mV-overdrive delay at ss_hot (8 units gave 3.56 ns)
+xmpt TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair: separate instances (independent mismatch); W=40 L=0.5 (20 um2 each, sigma(Vt)
 * about 1.3 mV with the kit's 5.9 mV um) and weak inversion for a high gm/Id
 xm1 X INP TAIL VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm2 Y PGND TAIL VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* loads: diodes M3/M6 with cross-coupled M4/M5 at 0.6x: gain boost 1/(1-0.6) at X/Y with no
+* loads: diodes M3/M6 with cross-coupled M4/M5 at 0.5x: gain boost 1/(1-0.5) at X/Y with no
 * latch (hysteresis comes from the output feedback below, not from the loads). Strong inversion
 * (low gm/Id) so that their mismatch refers to the input reduced by gm(load)/gm(pair) ~ 0.3;
-* L=0.5 as the compromise between their mismatch and C(X,Y)
+* L=0.5 as the compromise between their mismatch and C(X,Y). 0.5x rather than 0.6x: higher X/Y
+* levels give stage 2 more current (ss_hot delay 3.15 -> 2.95 ns)
 xm3 X X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm4 X Y VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.52 as=0.52 pd=4.18 ps=4.18
-xm5 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xm4 X Y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm5 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xm6 Y Y VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* blank: Y to VSS, so the decision is low while blanked, whatever INP is; after BLANK falls the
+* decision can only move toward the real V_DS (never a glitch high with V_DS negative)
+xmyb Y BLANK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * hysteresis: a 3 uA sink steered by the decision: into X while high (as if M1 carried less),
 * into Y while low. Both trip points move away from the offset by about 3 uA / gm1, so the
-* hysteresis (~10 mV) is centred: rising trip about +5 mV, falling about -5 mV
+* hysteresis (7.5-10.7 mV over the corners, zcd) is about centred: rising trip +4.6 to +7.9 mV,
+* falling -0.6 to -2.9 mV
 xmh1 HS NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 xmh2 X HYS HS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmh3 Y COMPB HS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -93,27 +140,30 @@ xmo1off OUT1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * D9 to VDD when off
 xmd9off D9 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------- logic: COMPB, deglitch hold, enable ----------------
-* COMPB = not(comparator decision)
+* ---------------- logic: latch, deglitch hold, enable ----------------
+* COMPB = not(comparator decision); HYS = decision, for the hysteresis switch
 xicmp OUT1 VSS VSS VDD VDD COMPB sky130_fd_sc_hd__inv_1
-* HYS = decision, buffered, for the hysteresis switch
 xihys COMPB VSS VSS VDD VDD HYS sky130_fd_sc_hd__inv_1
-* HOLDB = nand(ZC, ZDB): low during the first ~20 ns after ZC rises
-xnh ZC ZDB VSS VSS VDD VDD HOLDB sky130_fd_sc_hd__nand2_1
-* C = COMP or HOLD
-xnc COMPB HOLDB VSS VSS VDD VDD C sky130_fd_sc_hd__nand2_1
+* SETB = nand(decision, LD): the decision reaches ZC only while LD is high (sensing, settled)
+xnset OUT1 LD VSS VSS VDD VDD SETB sky130_fd_sc_hd__nand2_1
+* KEEP = not(ZD and LD and COMPB): ZC is kept while the timer runs, while LD is low, or while the
+* decision is high (this last term keeps ZC steady while LD switches with the decision high)
+xnk ZD LD COMPB VSS VSS VDD VDD KEEP sky130_fd_sc_hd__nand3_1
+* HOLDB = nand(ZC, KEEP)
+xnh ZC KEEP VSS VSS VDD VDD HOLDB sky130_fd_sc_hd__nand2_1
+* C = SET or HOLD
+xnc SETB HOLDB VSS VSS VDD VDD C sky130_fd_sc_hd__nand2_1
 * ZCB = nand(C, EN); ZC = not ZCB, inv_2 drives the mux input and the hold feedback
 xnz C EN VSS VSS VDD VDD ZCB sky130_fd_sc_hd__nand2_1
 xiz ZCB VSS VSS VDD VDD ZC sky130_fd_sc_hd__inv_2
 * minimum-high timer: while ZC is high (ZCB low) ZD charges at 5 uA (half a PMOS unit) into
-* C_D; ZC low discharges it at once. 5 uA into 0.15 pF reaches the inverter trip (~0.8 V)
-* in ~20 ns at tt.
+* C_D; ZC low discharges it at once. 5 uA into 0.15 pF reaches KEEP's nand3 trip (~0.8 V):
+* ZC high 20.0-27.0 ns over the corners (zcd_blank, case e).
 xmds1 ZS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmds2 ZD ZCB ZS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdn ZD ZCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * C_D: MIM 8.5 x 8.5 um, about 0.15 pF
 xcd ZD VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xizd ZD VSS VSS VDD VDD ZDB sky130_fd_sc_hd__inv_1
 
 * ---------------- wire loads ----------------
 * wire load (est.)
@@ -134,5 +184,11 @@ Cwire_ZC ZC VSS 20f
 Cwire_PB PB VSS 10f
 * wire load (est.)
 Cwire_NB NB VSS 5f
+* wire load (est.)
+Cwire_F F VSS 5f
+* wire load (est.)
+Cwire_LD LD VSS 5f
+* wire load (est.)
+Cwire_BLANK BLANK VSS 5f
 
 .ends ab_zcd
