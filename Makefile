@@ -2,15 +2,19 @@
 #   make rectifier                 the whole receiver at tt: efficiency, output, control current, loss split
 #   make sim BENCH=pll CORNER=ss_cold   one bench at one corner (signoff sim)
 #   make test                      what CI runs: pytest, then signoff run on each configuration in signoff/
-#   make step | make startup | make ovp   runs outside CI, recorded in docs/outside_ci.md (the load step
-#                                  for pm_deg; start-up from an empty C_OUT; the OVP run of DR3)
+#   make step | make startup | make ovp   runs outside CI, recorded in docs/outside_ci.md (the load step;
+#                                  start-up from an empty C_OUT; the OVP run of DR3)
+#   make presets CORNER=tt         the rectifier bench's presets at a corner: the pll deck to tsweep, then
+#                                  tools/presets.py writes that corner's column of bench/rectifier_presets.spice
+#   make trim CORNER=tt            a rectifier run at a corner, then VERR's preset moved so that C_OUT's mean
+#                                  current is zero
 SHELL := /bin/bash
 CONFIG := signoff/alert_bridge.toml
 BENCH ?= rectifier
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: rectifier sim test pytest signoff step startup ovp clean
+.PHONY: rectifier sim test pytest signoff step startup ovp presets trim clean
 
 rectifier:
 	signoff sim $(CONFIG) rectifier --corner tt
@@ -43,6 +47,16 @@ startup:
 
 ovp:
 	for corner in ss_hot ff_cold; do signoff sim bench/outside_ci.toml ovp --corner $$corner; done
+
+presets:
+	sed -e 's/ snap=0$$/ snap=1/' -e 's/ tend={tup+64\*tper}$$/ tend={tsweep}/' bench/pll.sp > bench/presets_run.sp
+	grep -q ' snap=1$$' bench/presets_run.sp && grep -q ' tend={tsweep}$$' bench/presets_run.sp
+	signoff sim bench/presets.toml snap --corner $(CORNER) --out build/presets/snap_$(CORNER)
+	python3 tools/presets.py build/presets/snap_$(CORNER)/spec/snap/$(CORNER) $(CORNER) --source "make presets CORNER=$(CORNER)"
+
+trim:
+	signoff sim bench/presets.toml trim --corner $(CORNER) --out build/presets/trim_$(CORNER)
+	python3 tools/presets.py --trim build/presets/trim_$(CORNER)/spec/trim/$(CORNER) $(CORNER) --source "make trim CORNER=$(CORNER)"
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * Coil and link fixture (bench, not IP): architecture section 1.
 * Thevenin form of the series-series link: open-circuit EMF {emf} (the corner's parameter, volts peak,
-* 6.78 MHz) behind R_refl = 8.51 Ohm (the TX side reflected at k = 0.04), the RX coil 0.95 uH with
+* 6.78 MHz, phase phi_emf in degrees at t = 0) behind R_refl = 8.51 Ohm (the TX side reflected at k = 0.04), the RX coil 0.95 uH with
 * R_RX = 0.861 Ohm (Q = 47), series C_RX = 580 pF (board part, tuned to 6.78 MHz).
 * Pins: power pins AC1 AC2 VOUT VDRV PGND 0.5 nH + 25 mOhm each (two bonds); signal pins 1 nH + 50 mOhm.
 * Output: C_OUT 22 uF with 10 mOhm ESR, load resistor {rload} (42 Ohm = 100 mA at 4.2 V) and a load-step
@@ -11,14 +11,19 @@
 * COIL2 into AC2, i(vmvout) from the chip's VOUT towards VOUTB, i(vmvdrv) from VDRV towards VOUTB, i(vmpgnd)
 * from the chip's PGND to ground.
 * Chip-side nodes: AC1 AC2 VOUT VDRV PGND VDD VSS VREF IBIAS.
-* The deck sets .param rload, vrefv (1.2), ilstep_t1 and ilstep_a (the step's time and current) and
-* instantiates ab_rx on the chip-side nodes.
+* The deck sets .param rload, vrefv (1.2; it steps to vrefv2 at tvref over 100 ns), tvref, vrefv2, phi_emf, ilstep_t1 and ilstep_a (the step's time and current) and vtank0,
+* and instantiates ab_rx on the chip-side nodes (bench/receiver.spice).
+* Tank preset: vtank (in series with the coil) is vtank0 at t = 0 and 0 from 1 ps on. A deck that starts
+* at a zero of the coil current with C_RX's voltage set by .ic on e4 chooses vtank0 = v(e1) - v(e4) at
+* t = 0, so that the operating point carries no coil current; the 1 ps step moves the current by
+* vtank0 * 1 ps / 0.95 uH (about 20 uA). Decks that start from rest set vtank0 = 0.
 
 * link and coil (the loop is closed through the bridge: COIL2 -> EMF -> ... -> COIL1)
-vemf e1 COIL2 dc 0 sin(0 {emf} 6.78meg 0 0 0)
+vemf e1 COIL2 dc 0 sin(0 {emf} 6.78meg 0 0 {phi_emf})
 rrefl e1 e2 8.51
 lrx e2 e3 0.95u
-rrx e3 e4 0.861
+rrx e3 e3b 0.861
+vtank e3b e4 dc 0 pwl(0 {vtank0} 1p 0)
 crx e4 COIL1 580p
 
 * power pins: 0.5 nH + 25 mOhm
@@ -50,7 +55,7 @@ lpvdd vddb pvdd 1n
 rpvdd pvdd VDD 0.05
 lpvss VSS pvss 1n
 rpvss pvss 0 0.05
-vvref vrefb 0 dc {vrefv}
+vvref vrefb 0 dc {vrefv} pwl(0 {vrefv} {tvref} {vrefv} {tvref+100n} {vrefv2})
 lpvref vrefb pvref 1n
 rpvref pvref VREF 0.05
 iibias 0 IBIAS dc 10u

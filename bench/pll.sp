@@ -1,60 +1,64 @@
-* Alert-Bridge pll bench: the PLL in place, in the whole receiver (ab_zcd, ab_pll, ab_timing, ab_drvrep,
-* ab_driver and ab_bridge as transistors, with the tank of the coil fixture), so that the lock run sees
-* the tank's gain and pole (DR7) and the feedback path holds the real cells (DR6).
-*   EN steps high at 20 ns with PH = 0: ACQUIRE (both low sides on, gear high) until LOCK, then RUN.
-*   Codes 0..7 in RUN: code 0 until t0code, then one every tcode (0.5 us, about 3 periods: short of the
-*   PLL's settling after a one-tap step in RUN, to fit CI); each code's error is taken over its last 2 periods.
-* Figures (tools/pll_post.py, from the edges of ZC, GNA, GNB, REF, FB, LOCK and RUN on a 0.1 ns grid):
-*   lock_us      from EN to the later of LOCK's rise and the first gate edge after which every edge of the
-*                first RUN code stays within 2 ns of its target
-*   pullin_us    from EN to the first REF/FB pair within T/8 that stays so (DR10)
-*   tap_err_ns   worst abs error over both legs and codes 0..7 (16 targets) of QNA's (QNB's) gate fall
-*                through 50% of VDRV, against ZC's rise + k*T/16 (+ T/2 for leg B)
-*   lock_drops   LOCK's falls after RUN first rises (DR4); zc_edges_min/max: ZC rises per period (DR5)
-.param rload=42 vrefv=1.2
+* Alert-Bridge pll bench: lock from EN with the product's hand-off, then the codes 0..7
+* The whole receiver (ab_rx, transistors) in the coil fixture at 100 mA, so that the lock run sees the
+* tank's gain and pole (DR7) and the feedback path holds the real cells (DR6).
+*   EN rises at 20 ns with PH at the corner's code (the table on emf): ACQUIRE (both low sides on, code
+*   2, gear high) until LOCK, RUN at code 2 with the duty at its floor (DR11), then one step every 8
+*   periods to the corner's code, and the gear drops once LOCK holds there.
+*   At tsweep (6.5 us for the lock, then 8 periods for each step of the hand-off and the gear's release)
+*   VREF rises to 1.3 V through its pin (the duty goes to its floor, where every code's
+*   sensing window W is at least 46 ns) and PH goes to 0: the code steps down to 0; at tup PH goes to
+*   7 and the code steps up to 7. Each code is held 8 periods (the sequencer's step), with the gear
+*   high (about four of the loop's time constants); its error is taken over its last 2 periods.
+* Figures (tools/pll_post.py, from the edges of ZC, GNA, GNB, REF, FB, LOCK, RUN, GEAR, the code and
+* the coil current on a 0.1 ns grid):
+*   lock_us        EN to the later of the gear's drop at the corner's code and the first gate edge after
+*                  which every edge up to tsweep stays within 2 ns of its target
+*   pullin_us      EN to the first REF/FB pair within T/8 that stays so (DR10)
+*   entry_step_ns  the coil current's crossing at RUN's rise: its step against the crossings of the two
+*                  periods before (DR11)
+*   static_err_ns  mean gate-edge error over the last 4 periods before tsweep, at the corner's code
+*   tap_err_ns     worst abs error over both legs and codes 0..7 (16 targets) of QNA's (QNB's) gate
+*                  fall through 50% of VDRV, against ZC's rise + k*T/16 (+ T/2 for leg B)
+*   lock_drops     LOCK's falls after RUN first rises (DR4); zc_edges_min/max: ZC rises per period (DR5)
+* snap = 1 (outside sign-off) also writes the state that tools/presets.py reads.
+.param rload=42 vrefv=1.2 vtank0=0 phi_emf=0 ten=20n snap=0
 .param tper=147.4926n
-.param t0code=5.5u tcode=0.5u tend={t0code+7*tcode}
+.param code={emf < 7.1 ? 2 : (emf < 8.4 ? 3 : 4)}
+.param tsweep={6.5u + (code-1)*8*tper} tup={tsweep + (8*code+4)*tper} tend={tup+64*tper}
 .param ilstep_t1=1 ilstep_a=0
+.param tvref={tsweep} vrefv2=1.3
+* PH: the corner's code until tsweep, then 0, then 7 at tup
+.param code1=0 code2=7 tph1={tsweep} tph2={tup}
 .include fixture.spice
-.include ../ip/ab_pll.spice
-.include ../ip/ab_rx.spice
-
-xrx AC1 AC2 VOUT VDRV PGND VDD VSS IBIAS VREF EN PH0 PH1 PH2 PH3 TMODE TCLK LOCK ab_rx
-ven enb 0 dc 0 pwl(0 0 20n 0 22n {vdd})
-ren enb EN 1k
-* PH counts 0..7 in RUN: PH0 toggles every tcode, PH1 every 2, PH2 every 4 (2 ns edges, 1 kOhm)
-vph0 ph0b 0 dc 0 pwl(0 0 {t0code} 0 {t0code+2n} {vdd} {t0code+tcode} {vdd} {t0code+tcode+2n} 0
-+ {t0code+2*tcode} 0 {t0code+2*tcode+2n} {vdd} {t0code+3*tcode} {vdd} {t0code+3*tcode+2n} 0
-+ {t0code+4*tcode} 0 {t0code+4*tcode+2n} {vdd} {t0code+5*tcode} {vdd} {t0code+5*tcode+2n} 0
-+ {t0code+6*tcode} 0 {t0code+6*tcode+2n} {vdd})
-rph0 ph0b PH0 1k
-vph1 ph1b 0 dc 0 pwl(0 0 {t0code+tcode} 0 {t0code+tcode+2n} {vdd} {t0code+3*tcode} {vdd} {t0code+3*tcode+2n} 0
-+ {t0code+5*tcode} 0 {t0code+5*tcode+2n} {vdd})
-rph1 ph1b PH1 1k
-vph2 ph2b 0 dc 0 pwl(0 0 {t0code+3*tcode} 0 {t0code+3*tcode+2n} {vdd})
-rph2 ph2b PH2 1k
-rph3 PH3 0 1k
-rtm TMODE 0 1k
-rtc TCLK 0 1k
-clock LOCK 0 2p
+.include receiver.spice
 .ic v(VOUTB)=4.2 v(VCOUT)=4.2 v(VOUT)=4.2 v(VDRV)=4.2
 .ic v(xrx.RUN)=0 v(xrx.xtim.RUNQB)={vdd}
 
 .option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=20 klu
 .tran 0.1n {tend} 0 0.25n
 .meas tran t_per param='tper'
-.meas tran t_0code param='t0code'
-.meas tran t_code param='tcode'
+.meas tran t_sweep param='tsweep'
+.meas tran t_up param='tup'
 .meas tran t_end param='tend'
+.meas tran t_en param='ten'
 .meas tran v_dd param='vdd'
+.meas tran code_pll param='code'
+.meas tran phi_used param='phi_emf'
+.csparam snap={snap}
 
 .control
-set num_threads=1
 run
 rusage time
 set wr_singlescale
-linearize v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV)
-wrdata pll_edges.txt v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV)
+linearize v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV) v(xrx.GEAR) v(xrx.PHR0) v(xrx.PHR1) v(xrx.PHR2) i(vmac1)
+wrdata pll_edges.txt v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV) v(xrx.GEAR) v(xrx.PHR0) v(xrx.PHR1) v(xrx.PHR2) i(vmac1)
+* snap = 1: the state for tools/presets.py (the rectifier bench's presets), taken before tsweep
+if snap > 0
+  setplot tran1
+  set wr_vecnames
+  linearize i(vmac1) v(e1) v(e4) v(COIL1) v(COIL2) v(VOUTB) v(xrx.xpll.xvco.x1) v(xrx.xpll.xvco.x2) v(xrx.xpll.xvco.x3) v(xrx.xpll.xvco.x4) v(xrx.xpll.xvco.x5) v(xrx.xpll.xvco.x6) v(xrx.xpll.xvco.x7) v(xrx.xpll.xvco.x8) v(xrx.xpll.xvco.y1) v(xrx.xpll.xvco.y2) v(xrx.xpll.xvco.y3) v(xrx.xpll.xvco.y4) v(xrx.xpll.xvco.y5) v(xrx.xpll.xvco.y6) v(xrx.xpll.xvco.y7) v(xrx.xpll.xvco.y8) v(xrx.VCTRL) v(xrx.xpll.xpfd.nz) v(xrx.VERR) v(xrx.xea.C1T) v(xrx.xea.X) v(xrx.RAMP) v(xrx.xzcd.LD) v(xrx.ZC) v(xrx.xzcd.ZD) v(LOCK) v(xrx.RUN) v(xrx.GEAR) v(xrx.PHR0) v(xrx.PHR1) v(xrx.PHR2)
+  wrdata state.txt i(vmac1) v(e1) v(e4) v(COIL1) v(COIL2) v(VOUTB) v(xrx.xpll.xvco.x1) v(xrx.xpll.xvco.x2) v(xrx.xpll.xvco.x3) v(xrx.xpll.xvco.x4) v(xrx.xpll.xvco.x5) v(xrx.xpll.xvco.x6) v(xrx.xpll.xvco.x7) v(xrx.xpll.xvco.x8) v(xrx.xpll.xvco.y1) v(xrx.xpll.xvco.y2) v(xrx.xpll.xvco.y3) v(xrx.xpll.xvco.y4) v(xrx.xpll.xvco.y5) v(xrx.xpll.xvco.y6) v(xrx.xpll.xvco.y7) v(xrx.xpll.xvco.y8) v(xrx.VCTRL) v(xrx.xpll.xpfd.nz) v(xrx.VERR) v(xrx.xea.C1T) v(xrx.xea.X) v(xrx.RAMP) v(xrx.xzcd.LD) v(xrx.ZC) v(xrx.xzcd.ZD) v(LOCK) v(xrx.RUN) v(xrx.GEAR) v(xrx.PHR0) v(xrx.PHR1) v(xrx.PHR2)
+end
 quit
 .endc
 .end

@@ -1,105 +1,165 @@
-* Alert-Bridge rectifier bench: the whole receiver (ab_rx, transistors) in the coil fixture at 100 mA.
-* VOUT and C_OUT start at 4.2 V; the receiver starts as in use: EN high at 10 ns with VCTRL preset by
-* ab_pfdcp while EN was low, ACQUIRE until LOCK, then RUN from D = 1 down to the regulated duty (DR2, DR4).
-* Phase code from the table on emf (architecture section 2). Windows (T = 1/6.78 MHz):
-*   0 .. tw1              start and regulation settling
-*   tw1 .. tw2 = tw1+NT   efficiency window, whole periods: efficiency, VOUT, control current, duty,
-*                         coil current, the bridge fundamental's phase against the coil current (DR1)
-*   with step = 1 only:   at ts2 the load lightens 100 -> 90 mA; the decay after it gives pm_deg. The step
-*                         takes about 15 us more and is left out of the CI run (step = 0): make step
-* Efficiency = P_load / (P_coil + P_VDD + P_VREF + P_IBIAS); P_coil is taken on the coil side of the AC
-* pins, P_load includes the change of C_OUT's energy over the window; gate drive comes from VOUT (VDRV pad).
-.param rload=42 vrefv=1.2
+* Alert-Bridge rectifier bench: the whole receiver at 100 mA, started in RUN from presets
+* ab_rx (transistors) in the coil fixture, phase code from the table on emf (architecture section 2).
+* Presets (bench/rectifier_presets.spice, made by tools/presets.py from runs of this deck, DR14): t = 0 is
+* an upward zero of the coil current; the VCO's ring, VCTRL and the loop filter's C1 node, the ramp, the
+* comparator's latch, VERR and the EA's C1 node, C_RX's voltage and the EMF's phase are those of a
+* settled run at that instant; the tank starts with zero current (fixture.spice's vtank). The RUN latch,
+* the code register at the corner's code, the released gear, the locked lock detector and the idle PFD
+* are set below.
+* The run: 15 periods of settling, then the 16-period window: efficiency, VOUT, control current, duty,
+* coil current, the bridge fundamental's phase (DR1), the loss split (DR8).
+* Efficiency = P_load / (P_coil + P_VDD + P_VREF + P_IBIAS); P_coil on the coil side of the AC pins; P_load
+* includes the change of C_OUT's energy over the window; gate drive comes from VOUT (VDRV pad).
+* Then (DR16) the loop broken at VERR: run 2 with VERR and the EA's C1 node preset dverr higher, run 3 with
+* VOUT (C_OUT) and the EA's nodes preset dvout higher with VREF raised in proportion, so that the EA
+* holds VERR (each 6 periods of settling and an 8-period window: over so short a run
+* C_OUT holds VOUT, so the loop is open), and the AC response of a second ab_ea (with its divider) at a
+* DC operating point held by a bench servo. tools/rectifier_post.py solves runs 1-3 for the modulator gain
+* dI/dVERR and the bridge's output conductance dI/dVOUT, and with the EA's response and the output network
+* (C_OUT 22 uF + 10 mOhm, the load) gives pm_deg and crossover_khz.
+* snap = 1 also writes the state for tools/presets.py.
+.param rload=42 vrefv=1.2 tvref=1 vrefv2=1.2 ten=0
 .param tper=147.4926n
-.param step=0
-.param tw1={40*tper} nwin=16 tw2={tw1+nwin*tper}
-.param ts1={tw2+tper} ts2={step > 0 ? ts1 : 1} tend={step > 0 ? ts2+100*tper : tw2+tper}
-.param ilstep_t1={ts2} ilstep_a=10m
+.param nset=15 nwin=16 tw1={nset*tper} tw2={tw1+nwin*tper} tend={tw2+1n}
+.param ilstep_t1=1 ilstep_a=0
+.param dverr=0 dvout=0 snap=0
 * phase code from the table on emf: 6.5 V -> 2, 7.75 V -> 3, 9 V -> 4
 .param code={emf < 7.1 ? 2 : (emf < 8.4 ? 3 : 4)}
-.param ph0v={(code == 1 || code == 3) ? vdd : 0}
-.param ph1v={(code == 2 || code == 3) ? vdd : 0}
-.param ph2v={(code >= 4) ? vdd : 0}
+.param code1={code} code2={code} tph1=1 tph2=1
 .include fixture.spice
-.include ../ip/ab_pll.spice
-.include ../ip/ab_rx.spice
+.include receiver.spice
+.include run_state.spice
 
-xrx AC1 AC2 VOUT VDRV PGND VDD VSS IBIAS VREF EN PH0 PH1 PH2 PH3 TMODE TCLK LOCK ab_rx
-* static control inputs through 1 kOhm (source impedance), EN with a 2 ns edge at 10 ns
-ven enb 0 dc 0 pwl(0 0 10n 0 12n {vdd})
-ren enb EN 1k
-vph0 ph0b 0 dc {ph0v}
-rph0 ph0b PH0 1k
-vph1 ph1b 0 dc {ph1v}
-rph1 ph1b PH1 1k
-vph2 ph2b 0 dc {ph2v}
-rph2 ph2b PH2 1k
-rph3 PH3 0 1k
-rtm TMODE 0 1k
-rtc TCLK 0 1k
-* LOCK pad load: 2 pF of board and pin
-clock LOCK 0 2p
+* the EA alone for its AC response (the loop broken at VERR, DR16): bench bias 10 uA, RUN high; its VOUT
+* input is 4.2 V with a DC servo (VERR through a 1e6 s low-pass) that holds the EA in its linear range at
+* DC and is open at every frequency of the AC run; in the transient runs it sits at its operating point
+vea_ac eaacx eaout dc 0 ac 1
+bea_srv eaacx 0 v = 4.2 - 0.01*(v(ealp)-0.9)
+rea_lp eaerr ealp 1g
+cea_lp ealp 0 1m
+iea_ib vddb eaib dc 10u
+xea_ac eaout vrefb vddb eaib vddb 0 eaerr ab_ea
+cea_l eaerr 0 30f
 
-* presets near steady state: VOUT and C_OUT at 4.2 V; the receiver itself starts as in use: EN high at
-* 10 ns, VCTRL preset by ab_pfdcp while EN was low, ACQUIRE until LOCK, then RUN from D = 1 (DR2, DR4)
-.ic v(VOUTB)=4.2 v(VCOUT)=4.2 v(VOUT)=4.2 v(VDRV)=4.2
-.ic v(xrx.RUN)=0 v(xrx.xtim.RUNQB)={vdd}
-
+.csparam tw1={tw1}
+.csparam tw2={tw2}
+.csparam tend={tend}
+.csparam tper={tper}
+.csparam rload={rload}
+.csparam vrefv={vrefv}
+.csparam v_dd={vdd}
+.csparam phi_used={phi_emf}
+.csparam snap={snap}
 .option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=20 klu
-.tran 2n {tend} 0 0.25n
-
-* efficiency window
-.meas tran ecoil integ par('(v(COIL1)-v(COIL2))*i(vmac1)') from={tw1} to={tw2}
-.meas tran evdd integ par('-v(vddb)*i(vvdd)') from={tw1} to={tw2}
-.meas tran evref integ par('-v(vrefb)*i(vvref)') from={tw1} to={tw2}
-.meas tran eibias integ par('v(IBIAS)*10u') from={tw1} to={tw2}
-.meas tran eload integ par('v(VOUTB)*v(VOUTB)/rload') from={tw1} to={tw2}
-.meas tran vc1 find v(VCOUT) at={tw1}
-.meas tran vc2 find v(VCOUT) at={tw2}
-.meas tran pin_mw param='1000*(ecoil+evdd+evref+eibias)/(tw2-tw1)'
-.meas tran pload_mw param='1000*(eload + 0.5*22u*(vc2*vc2-vc1*vc1))/(tw2-tw1)'
-* efficiency only where power flows from the coil to the load: with P_in or P_load at or below zero (the
-* bridge pushing power back into the coil, or C_OUT carrying the load) it is printed as -1, a miss
-.meas tran efficiency_pct param='(pin_mw > 0 && pload_mw > 0) ? 100*pload_mw/pin_mw : -1'
-.meas tran vout_avg_v avg v(VOUTB) from={tw1} to={tw2}
-.meas tran iout_ma param='1000*eload/(tw2-tw1)/vout_avg_v'
-.meas tran icout_ma param='1000*22u*(vc2-vc1)/(tw2-tw1)'
-.meas tran ictrl_ma avg par('-1000*i(vvdd)') from={tw1} to={tw2}
-.meas tran duty avg par('2*v(xrx.INA)/vdd') from={tw1} to={tw2}
-* vout_v is the window's mean VOUT only while the receiver really holds 100 mA: C_OUT's mean current within
-* 1 mA of zero and the duty off its floor (0.5) and its ceiling (1). Otherwise C_OUT's preset charge could
-* carry the row while the bridge delivers too little; then vout_v is printed as -1 (a miss), and
-* vout_held = 0 says why.
-.meas tran vout_held param='(abs(icout_ma) <= 1 && duty > 0.52 && duty < 0.98) ? 1 : 0'
-.meas tran vout_v param='vout_held > 0.5 ? vout_avg_v : -1'
-.meas tran icoil_pk_a max par('abs(i(vmac1))') from={tw1} to={tw2}
-* bridge fundamental against the coil current (DR1): phase of v(AC1,AC2) minus phase of i(AC1), in degrees
-.meas tran vbs integ par('(v(AC1)-v(AC2))*sin(2*pi*6.78meg*time)') from={tw1} to={tw2}
-.meas tran vbc integ par('(v(AC1)-v(AC2))*cos(2*pi*6.78meg*time)') from={tw1} to={tw2}
-.meas tran ibs integ par('i(vmac1)*sin(2*pi*6.78meg*time)') from={tw1} to={tw2}
-.meas tran ibc integ par('i(vmac1)*cos(2*pi*6.78meg*time)') from={tw1} to={tw2}
-.meas tran lag_s param='ibc*vbs-ibs*vbc'
-.meas tran lag_c param='ibs*vbs+ibc*vbc'
-.meas tran vbridge_lag_deg param='sgn(lag_s)*acos(lag_c/sqrt(lag_s*lag_s+lag_c*lag_c))*57.29578'
-* loss split (DR8): gate drive (VDRV pad), power pins (i^2 R), control (VDD, VREF, IBIAS), and the rest:
-* the switches (conduction, dead-time diodes, switching) and the chip's wiring
-.meas tran pgate_mw avg par('-1000*v(VOUTB)*i(vmvdrv)') from={tw1} to={tw2}
-.meas tran ppins_mw avg par('1000*0.025*(i(vmac1)*i(vmac1)+i(vmac2)*i(vmac2)+i(vmvout)*i(vmvout)+i(vmvdrv)*i(vmvdrv)+i(vmpgnd)*i(vmpgnd))') from={tw1} to={tw2}
-.meas tran t_ts2 param='ts2'
-.meas tran t_end param='tend'
-.meas tran t_per param='tper'
-.meas tran v_dd param='vdd'
-.meas tran pctrl_mw param='1000*(evdd+evref+eibias)/(tw2-tw1)'
-.meas tran ploss_mw param='pin_mw-pload_mw'
-.meas tran prest_mw param='ploss_mw-pgate_mw-ppins_mw-pctrl_mw'
+.tran 0.1n {tend} 0 0.25n
 
 .control
-set num_threads=1
+* --- run 1: the main window
 run
 rusage time
+let tlen = tw2 - tw1
+meas tran ecoil integ par('(v(COIL1)-v(COIL2))*i(vmac1)') from=$&tw1 to=$&tw2
+meas tran evdd integ par('-v(vddb)*i(vvdd)') from=$&tw1 to=$&tw2
+meas tran evref integ par('-v(vrefb)*i(vvref)') from=$&tw1 to=$&tw2
+meas tran eibias integ par('v(IBIAS)*10u') from=$&tw1 to=$&tw2
+meas tran eload integ par('v(VOUTB)*v(VOUTB)') from=$&tw1 to=$&tw2
+meas tran vc1 find v(VCOUT) at=$&tw1
+meas tran vc2 find v(VCOUT) at=$&tw2
+meas tran vout_avg_v avg v(VOUTB) from=$&tw1 to=$&tw2
+meas tran vx_avg avg v(xrx.xea.X) from=$&tw1 to=$&tw2
+meas tran verr_avg avg v(xrx.VERR) from=$&tw1 to=$&tw2
+meas tran ictrl_a avg i(vvdd) from=$&tw1 to=$&tw2
+meas tran ina_avg avg v(xrx.INA) from=$&tw1 to=$&tw2
+meas tran icoil_pk_a max par('abs(i(vmac1))') from=$&tw1 to=$&tw2
+meas tran vbs integ par('(v(AC1)-v(AC2))*sin(2*pi*6.78meg*time)') from=$&tw1 to=$&tw2
+meas tran vbc integ par('(v(AC1)-v(AC2))*cos(2*pi*6.78meg*time)') from=$&tw1 to=$&tw2
+meas tran ibs integ par('i(vmac1)*sin(2*pi*6.78meg*time)') from=$&tw1 to=$&tw2
+meas tran ibc integ par('i(vmac1)*cos(2*pi*6.78meg*time)') from=$&tw1 to=$&tw2
+meas tran pgate_w avg par('-v(VOUTB)*i(vmvdrv)') from=$&tw1 to=$&tw2
+meas tran ppins_w avg par('0.025*(i(vmac1)*i(vmac1)+i(vmac2)*i(vmac2)+i(vmvout)*i(vmvout)+i(vmvdrv)*i(vmvdrv)+i(vmpgnd)*i(vmpgnd))') from=$&tw1 to=$&tw2
+let pin_mw = 1000*(ecoil+evdd+evref+eibias)/tlen
+let pload_mw = 1000*(eload/rload + 0.5*22u*(vc2*vc2-vc1*vc1))/tlen
+let iout_ma = 1000*eload/rload/tlen/vout_avg_v
+let icout_ma = 1000*22u*(vc2-vc1)/tlen
+let ictrl_ma = -1000*ictrl_a
+let duty = 2*ina_avg/v_dd
+let pgate_mw = 1000*pgate_w
+let ppins_mw = 1000*ppins_w
+let pctrl_mw = 1000*(evdd+evref+eibias)/tlen
+let idel_ma = iout_ma + icout_ma
+echo idel1_ma = $&idel_ma
+echo vout1_v = $&vout_avg_v
+echo verr1_v = $&verr_avg
+echo pin_mw = $&pin_mw
+echo pload_mw = $&pload_mw
+echo iout_ma = $&iout_ma
+echo icout_ma = $&icout_ma
+echo ictrl_ma = $&ictrl_ma
+echo duty = $&duty
+echo vout_avg_v = $&vout_avg_v
+echo vx_avg = $&vx_avg
+echo verr_avg = $&verr_avg
+echo icoil_pk_a = $&icoil_pk_a
+echo vbs = $&vbs
+echo vbc = $&vbc
+echo ibs = $&ibs
+echo ibc = $&ibc
+echo pgate_mw = $&pgate_mw
+echo ppins_mw = $&ppins_mw
+echo pctrl_mw = $&pctrl_mw
+echo phi_used = $&phi_used
+echo t_end = $&tend
+echo t_per = $&tper
+echo v_dd = $&v_dd
+echo v_ref = $&vrefv
+echo r_load = $&rload
 set wr_singlescale
-linearize v(VOUTB) v(LOCK) v(xrx.RUN) v(xrx.VERR)
-wrdata rectifier_slow.txt v(VOUTB) v(LOCK) v(xrx.RUN) v(xrx.VERR)
+linearize v(VOUTB) v(LOCK) v(xrx.RUN) v(xrx.VERR) i(vmac1) v(xrx.ZC) v(xrx.GNA) v(xrx.REF) v(xrx.FB)
+wrdata rectifier_main.txt v(VOUTB) v(LOCK) v(xrx.RUN) v(xrx.VERR) i(vmac1) v(xrx.ZC) v(xrx.GNA) v(xrx.REF) v(xrx.FB)
+if snap > 0
+  set wr_vecnames
+  linearize i(vmac1) v(e1) v(e4) v(COIL1) v(COIL2) v(VOUTB) v(xrx.xpll.xvco.x1) v(xrx.xpll.xvco.x2) v(xrx.xpll.xvco.x3) v(xrx.xpll.xvco.x4) v(xrx.xpll.xvco.x5) v(xrx.xpll.xvco.x6) v(xrx.xpll.xvco.x7) v(xrx.xpll.xvco.x8) v(xrx.xpll.xvco.y1) v(xrx.xpll.xvco.y2) v(xrx.xpll.xvco.y3) v(xrx.xpll.xvco.y4) v(xrx.xpll.xvco.y5) v(xrx.xpll.xvco.y6) v(xrx.xpll.xvco.y7) v(xrx.xpll.xvco.y8) v(xrx.VCTRL) v(xrx.xpll.xpfd.nz) v(xrx.VERR) v(xrx.xea.C1T) v(xrx.xea.X) v(xrx.RAMP) v(xrx.xzcd.LD) v(xrx.ZC) v(xrx.xzcd.ZD) v(LOCK) v(xrx.RUN) v(xrx.GEAR) v(xrx.PHR0) v(xrx.PHR1) v(xrx.PHR2)
+  wrdata state.txt i(vmac1) v(e1) v(e4) v(COIL1) v(COIL2) v(VOUTB) v(xrx.xpll.xvco.x1) v(xrx.xpll.xvco.x2) v(xrx.xpll.xvco.x3) v(xrx.xpll.xvco.x4) v(xrx.xpll.xvco.x5) v(xrx.xpll.xvco.x6) v(xrx.xpll.xvco.x7) v(xrx.xpll.xvco.x8) v(xrx.xpll.xvco.y1) v(xrx.xpll.xvco.y2) v(xrx.xpll.xvco.y3) v(xrx.xpll.xvco.y4) v(xrx.xpll.xvco.y5) v(xrx.xpll.xvco.y6) v(xrx.xpll.xvco.y7) v(xrx.xpll.xvco.y8) v(xrx.VCTRL) v(xrx.xpll.xpfd.nz) v(xrx.VERR) v(xrx.xea.C1T) v(xrx.xea.X) v(xrx.RAMP) v(xrx.xzcd.LD) v(xrx.ZC) v(xrx.xzcd.ZD) v(LOCK) v(xrx.RUN) v(xrx.GEAR) v(xrx.PHR0) v(xrx.PHR1) v(xrx.PHR2)
+end
+set tsim1 = $&tend
+* --- runs 2 and 3: the loop broken at VERR (shorter: 6 periods of settling, an 8-period window)
+alterparam nset=6
+alterparam nwin=8
+alterparam dverr=0.02
+reset
+run
+rusage time
+meas tran vc1 find v(VCOUT) at=$&tw1
+meas tran vc2 find v(VCOUT) at=$&tw2
+meas tran eload integ par('v(VOUTB)*v(VOUTB)') from=$&tw1 to=$&tw2
+meas tran vout_avg_v avg v(VOUTB) from=$&tw1 to=$&tw2
+meas tran verr_avg avg v(xrx.VERR) from=$&tw1 to=$&tw2
+let tlen = tw2 - tw1
+let idel_ma = 1000*(eload/rload/tlen/vout_avg_v + 22u*(vc2-vc1)/tlen)
+echo idel2_ma = $&idel_ma
+echo vout2_v = $&vout_avg_v
+echo verr2_v = $&verr_avg
+alterparam dverr=0
+alterparam dvout=0.02
+alterparam vrefv=1.2057143
+reset
+run
+rusage time
+meas tran vc1 find v(VCOUT) at=$&tw1
+meas tran vc2 find v(VCOUT) at=$&tw2
+meas tran eload integ par('v(VOUTB)*v(VOUTB)') from=$&tw1 to=$&tw2
+meas tran vout_avg_v avg v(VOUTB) from=$&tw1 to=$&tw2
+meas tran verr_avg avg v(xrx.VERR) from=$&tw1 to=$&tw2
+let tlen = tw2 - tw1
+let idel_ma = 1000*(eload/rload/tlen/vout_avg_v + 22u*(vc2-vc1)/tlen)
+echo idel3_ma = $&idel_ma
+echo vout3_v = $&vout_avg_v
+echo verr3_v = $&verr_avg
+let t_sim_us = 1e6*($tsim1 + 2*tend)
+echo t_sim_us = $&t_sim_us
+* --- run 4: the EA's AC response with its divider
+ac dec 20 100 10meg
+wrdata ea_ac.txt vr(eaerr) vi(eaerr)
 quit
 .endc
 .end

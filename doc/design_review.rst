@@ -40,7 +40,10 @@ both trip extremes.
 
 5. PH went straight to the tap mux
 ----------------------------------
-Held for the plan. Fixed in part: ab_timing registers PH0..PH3 at P0's rising edge (PHR0..PHR3 drive
-ab_tapmux). At that edge the power codes' feedback taps (P9..P15) are all high, so bit skew cannot pass a
-code whose tap is moving. Still open, listed (``ph-stepping``): the one-step-per-8-cycles stepping and the
-asynchronous 3-to-4 and 2-to-4 changes in RUN are not simulated yet.
+Held for the plan. Fixed: ab_timing's code register (PHR0..PHR3, driving ab_tapmux) is clocked at P0's
+rising edge, where the power codes' feedback taps (P9..P15) are all high, so bit skew cannot pass a code
+whose tap is moving; in RUN the hand-off sequencer steps it one tap toward PH every 8 periods
+(``bench/blocks/timing.sp`` at tt: 2, 3, 4, 5 at 8-period steps with PH = 5, the gear released 8 periods
+after the last step). The pll bench steps the code down to 0 and up to 7 through the sequencer. Still
+open, listed (``ph-stepping``): a PH change that lands on the code register's clock edge (the comparator's
+inputs move asynchronously) is not simulated.

@@ -46,7 +46,8 @@ def test_settled_from_is_the_first_time_that_stays_inside():
 
 
 def _write_pll_log(folder, **override):
-    values = {"t_per": T, "t_0code": 1e-6, "t_code": 1e-6, "t_end": 8e-6, "v_dd": 1.8, **override}
+    values = {"t_per": T, "t_sweep": 3e-6, "t_up": 4.5e-6, "t_end": 8e-6, "t_en": 20e-9, "v_dd": 1.8,
+              "code_pll": 3, **override}
     text = "".join(f"{k:20s}=  {v:.6e}\n" for k, v in values.items())
     (folder / "run.log").write_text(text + "Total analysis time (seconds) = 45\n")
 
@@ -59,64 +60,135 @@ def test_pll_post_fails_without_its_files(tmp_path):
         pll_post.measure(tmp_path)   # no pll_edges.txt
 
 
-def test_pll_post_known_answer(tmp_path):
-    _write_pll_log(tmp_path)
-    step = 0.1e-9
-    t = np.arange(0, 8e-6, step)
+def _pll_waves(t, err_a=0.4e-9, err_b=-0.7e-9, step=2e-9):
+    """A synthetic pll run: RUN at 1 us (code 2), code 3 from 1.5 us, gear down at 2.5 us, the sweep
+    3, 2, 1, 0 from 3 us and 1 .. 7 from 4.5 us, 0.5 us a code; gate edges err_a / err_b off target;
+    the coil current's crossing steps by 'step' at RUN's rise."""
     vdd, vdrv = 1.8, 4.2
-    zc_rise = np.arange(0.05e-6, 8e-6, T)
-    def pulse_train(rises, width, high):
+    bounds = [(0, 1.5e-6, 2), (1.5e-6, 3.0e-6, 3), (3.0e-6, 3.5e-6, 2), (3.5e-6, 4.0e-6, 1), (4.0e-6, 4.5e-6, 0)]
+    bounds += [(4.5e-6 + (k - 1) * 0.5e-6, 4.5e-6 + k * 0.5e-6, k) for k in range(1, 8)]
+    code = np.zeros_like(t, dtype=int)
+    for a, b, k in bounds:
+        code[(t >= a) & (t < b)] = k
+    zc_rise = np.arange(0.05e-6, t[-1], T)
+    def pulses(rises, width, high):
         y = np.zeros_like(t)
         for r in rises:
             y[(t >= r) & (t < r + width)] = high
         return y
-    zc = pulse_train(zc_rise, T / 2, vdd)
-    # gate falls: code k in each window; leg A error +0.4 ns, leg B error -0.7 ns, from 0.3 us on
-    windows = [(0, 1e-6)] + [(1e-6 + (k - 1) * 1e-6, 1e-6 + k * 1e-6) for k in range(1, 8)]
-    gna_fall, gnb_fall = [], []
-    for k, (a, b) in enumerate(windows):
-        for z in zc_rise[(zc_rise >= a) & (zc_rise < b)]:
-            if z < 0.3e-6:
-                continue
-            gna_fall.append(z + k * T / 16 + 0.4e-9)
-            gnb_fall.append(z + (k + 8) * T / 16 - 0.7e-9)
-    gna = vdrv - pulse_train(np.array(gna_fall), 30e-9, vdrv)
-    gnb = vdrv - pulse_train(np.array(gnb_fall), 30e-9, vdrv)
-    ref = zc
-    fb = pulse_train(zc_rise + 0.2e-9, T / 2, vdd)
-    lock = np.where(t > 0.25e-6, vdd, 0.0)
-    run = np.where(t > 0.28e-6, vdd, 0.0)
-    cols = np.column_stack([t, zc, gna, gnb, ref, fb, lock, run, np.full_like(t, vdrv)])
-    np.savetxt(tmp_path / "pll_edges.txt", cols)
+    code_at = lambda z: code[min(int(z / (t[1] - t[0])), len(t) - 1)]
+    zr = zc_rise[zc_rise > 1.0e-6]
+    gna = vdrv - pulses(np.array([z + code_at(z) * T / 16 + err_a for z in zr]), 30e-9, vdrv)
+    gnb = vdrv - pulses(np.array([z + (code_at(z) + 8) * T / 16 + err_b for z in zr]), 30e-9, vdrv)
+    zc = pulses(zc_rise, T / 2, vdd)
+    fb = pulses(zc_rise + 0.2e-9, T / 2, vdd)
+    lock = np.where(t > 0.9e-6, vdd, 0.0)
+    run = np.where(t > 1.0e-6, vdd, 0.0)
+    gear = np.where((t > 2.5e-6) & (t < 3.0e-6), 0.0, vdd)
+    phr = [np.where((code >> bit) & 1, vdd, 0.0) for bit in range(3)]
+    shift = np.where(t > 1.0e-6, step, 0.0)
+    icoil = np.sin(2 * np.pi * (t - 0.05e-6 - shift) / T)
+    return np.column_stack([t, zc, gna, gnb, zc, fb, lock, run, np.full_like(t, vdrv), gear, *phr, icoil])
+
+
+def test_pll_post_known_answer(tmp_path):
+    _write_pll_log(tmp_path)
+    t = np.arange(0, 8e-6, 0.1e-9)
+    np.savetxt(tmp_path / "pll_edges.txt", _pll_waves(t))
     out = pll_post.measure(tmp_path)
-    assert out["tap_err_ns"] == pytest.approx(0.7, abs=0.1)  # edges sit on a 0.1 ns grid
+    assert out["tap_err_ns"] == pytest.approx(0.7, abs=0.1)   # edges sit on a 0.1 ns grid
     assert out["err_code0_a_ns"] == pytest.approx(0.4, abs=0.1)
     assert out["err_code5_b_ns"] == pytest.approx(-0.7, abs=0.1)
+    assert out["tap_targets_seen"] == 16
     assert out["locked"] == 1 and out["lock_drops"] == 0
-    assert out["lock_us"] == pytest.approx(0.30, abs=0.16)
+    assert out["lock_us"] == pytest.approx(2.48, abs=0.01)      # the gear's drop at the corner's code
+    assert out["static_err_ns"] == pytest.approx(-0.15, abs=0.1)  # mean of +0.4 (A) and -0.7 (B)
+    assert out["entry_step_ns"] == pytest.approx(2.0, abs=0.1)
     assert out["zc_edges_min"] == 1 and out["zc_edges_max"] == 1
     assert out["cpu_s_per_us"] == pytest.approx(45 / 8)
 
 
-def test_rectifier_post_counts_drops(tmp_path):
-    (tmp_path / "run.log").write_text("t_ts2 = 1\nt_end = 2e-6\nt_per = 1.47e-7\nv_dd = 1.8\n"
-                                      "Total analysis time (seconds) = 200\n")
-    t = np.arange(0, 2e-6, 2e-9)
-    lock = np.where((t > 0.5e-6) & ~((t > 1.2e-6) & (t < 1.3e-6)), 1.8, 0.0)   # one drop after RUN
-    run = np.where(t > 0.6e-6, 1.8, 0.0)
-    cols = np.column_stack([t, np.full_like(t, 4.2), lock, run, np.full_like(t, 1.1)])
-    np.savetxt(tmp_path / "rectifier_slow.txt", cols)
-    out = rectifier_post.measure(tmp_path)
-    assert out["lock_drops"] == 1 and out["run_drops"] == 0
-    assert "pm_deg" not in out        # no load step in this run: no phase margin is claimed
-    assert out["cpu_s_per_us"] == pytest.approx(100.0)
+def test_pll_post_errors_keep_their_sign_either_leg(tmp_path):
+    _write_pll_log(tmp_path)
+    t = np.arange(0, 8e-6, 0.1e-9)
+    np.savetxt(tmp_path / "pll_edges.txt", _pll_waves(t, err_a=-1.3e-9, err_b=0.5e-9, step=-3e-9))
+    out = pll_post.measure(tmp_path)
+    assert out["tap_err_ns"] == pytest.approx(1.3, abs=0.1)
+    assert out["err_code7_a_ns"] == pytest.approx(-1.3, abs=0.1)
+    assert out["entry_step_ns"] == pytest.approx(-3.0, abs=0.1)
 
 
-def test_rectifier_post_garbled_data_fails(tmp_path):
-    (tmp_path / "run.log").write_text("t_ts2 = 1\nt_end = 2e-6\nt_per = 1.47e-7\nv_dd = 1.8\n")
-    (tmp_path / "rectifier_slow.txt").write_text("0 4.2 0 0\n1e-9 4.2 nonsense 0 1\n")
+def test_efficiency_known_answer_and_misses():
+    assert rectifier_post.efficiency(500.0, 400.0) == pytest.approx(80.0)
+    assert rectifier_post.efficiency(400.0, 500.0) == pytest.approx(125.0)   # not clipped: a fault shows
+    assert rectifier_post.efficiency(-27.0, 400.0) == -1.0   # power pushed back into the coil
+    assert rectifier_post.efficiency(500.0, 0.0) == -1.0
+
+
+def test_regulated_vout_needs_the_bridge_to_hold_the_load():
+    # V(X) 5.7 mV above VREF: the integrator rests 20 mV lower (x 3.5)
+    held, vout = rectifier_post.regulated_vout(4.21, 1.2057143, 1.2, icout_ma=0.5, duty=0.9)
+    assert held == 1 and vout == pytest.approx(4.19, abs=1e-4)
+    held, vout = rectifier_post.regulated_vout(4.21, 1.1942857, 1.2, icout_ma=-0.5, duty=0.9)
+    assert held == 1 and vout == pytest.approx(4.23, abs=1e-4)
+    assert rectifier_post.regulated_vout(4.2, 1.2, 1.2, icout_ma=1.5, duty=0.9) == (0, -1.0)
+    assert rectifier_post.regulated_vout(4.2, 1.2, 1.2, icout_ma=-1.5, duty=0.9) == (0, -1.0)
+    assert rectifier_post.regulated_vout(4.2, 1.2, 1.2, icout_ma=0.0, duty=0.5) == (0, -1.0)   # at the floor
+    assert rectifier_post.regulated_vout(4.2, 1.2, 1.2, icout_ma=0.0, duty=0.99) == (0, -1.0)  # at the ceiling
+
+
+def _fundamental_integrals(phi_deg):
+    w = 2 * np.pi * 6.78e6
+    t = np.linspace(0, 16 * T, 16 * 2000, endpoint=False)
+    x = np.sin(w * t + np.radians(phi_deg))
+    dt = t[1] - t[0]
+    return float(np.sum(x * np.sin(w * t)) * dt), float(np.sum(x * np.cos(w * t)) * dt)
+
+
+def test_bridge_lag_sign_and_size():
+    vbs, vbc = _fundamental_integrals(-70.0)   # the bridge voltage 70 deg behind
+    ibs, ibc = _fundamental_integrals(0.0)
+    assert rectifier_post.lag_deg(vbs, vbc, ibs, ibc) == pytest.approx(70.0, abs=0.1)
+    assert rectifier_post.lag_deg(ibs, ibc, vbs, vbc) == pytest.approx(-70.0, abs=0.1)   # swapped: a lead
     with pytest.raises(waves.MeasureError):
-        rectifier_post.measure(tmp_path)
+        rectifier_post.lag_deg(0.0, 0.0, ibs, ibc)
+
+
+def test_small_signal_separates_verr_and_vout():
+    gm, gbv = -0.2, -0.01   # A/V
+    runs = [(100.0, 4.2, 1.1),
+            (100.0 + 1e3 * gm * 0.02, 4.2, 1.12),
+            (100.0 + 1e3 * (gbv * 0.02 + gm * 0.005), 4.22, 1.105)]
+    assert rectifier_post.small_signal(runs) == pytest.approx((gm, gbv), rel=1e-6)
+    with pytest.raises(waves.MeasureError):   # runs 2 and 3 alike: nothing to separate
+        rectifier_post.small_signal([runs[0], runs[1], runs[1]])
+
+
+def test_loop_margin_of_a_known_type_ii_loop(monkeypatch):
+    # H = A (wz / s)(1 + s / wz), Z ~ 1 / (s C) (no ESR, a 1 kOhm load whose pole sits at 7 Hz):
+    # PM = atan(fc / fz) at crossover fc
+    monkeypatch.setattr(rectifier_post, "ESR", 0.0)
+    fz, fc, c = 10e3, 30e3, rectifier_post.C_OUT
+    wz, wc = 2 * np.pi * fz, 2 * np.pi * fc
+    gain = wc ** 2 * c / (wz * np.hypot(1, wc / wz))
+    freq = np.logspace(2, 7, 401)
+    s = 2j * np.pi * freq
+    h = (wz / s) * (1 + s / wz)
+    pm, fck = rectifier_post.loop_margin(freq, h, -gain, 0.0, 1e3)
+    assert fck == pytest.approx(30.0, rel=0.01)
+    assert pm == pytest.approx(np.degrees(np.arctan(3.0)), abs=0.3)   # 71.6 deg
+    pm2, fck2 = rectifier_post.loop_margin(freq, h, -2 * gain, 0.0, 1e3)   # twice the gain: higher fc, more PM
+    assert fck2 > 1.5 * fck and pm2 > pm + 5
+    with pytest.raises(waves.MeasureError):   # the sign reversed: positive feedback, no margin
+        rectifier_post.loop_margin(freq, h, gain, 0.0, 1e3)
+
+
+def test_read_ac_fails_on_missing_or_garbled(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        rectifier_post.read_ac(tmp_path / "ea_ac.txt")
+    (tmp_path / "ea_ac.txt").write_text("100 1 0\n200 nonsense 0\n")
+    with pytest.raises(waves.MeasureError):
+        rectifier_post.read_ac(tmp_path / "ea_ac.txt")
 
 
 def test_pll_post_leaves_out_tap_error_when_targets_are_missing(tmp_path):
@@ -124,7 +196,8 @@ def test_pll_post_leaves_out_tap_error_when_targets_are_missing(tmp_path):
     t = np.arange(0, 8e-6, 0.1e-9)
     zc = np.where((t % T) < T / 2, 1.8, 0.0)
     flat = np.full_like(t, 4.2)          # gates never switch: RUN never came
-    cols = np.column_stack([t, zc, flat, flat, zc, zc, np.zeros_like(t), np.zeros_like(t), flat])
+    low = np.zeros_like(t)
+    cols = np.column_stack([t, zc, flat, flat, zc, zc, low, low, flat, flat, low, low, low, np.sin(t)])
     np.savetxt(tmp_path / "pll_edges.txt", cols)
     out = pll_post.measure(tmp_path)
     assert "tap_err_ns" not in out and out["tap_targets_seen"] == 0

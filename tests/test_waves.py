@@ -99,3 +99,16 @@ def test_run_post_fails_without_a_folder_or_with_a_bad_one(tmp_path, capsys):
     assert waves.run_post(measure, "x", ["x", str(tmp_path)], {}) == 1
     assert waves.run_post(lambda folder: {"a": 1.5}, "x", ["x"], {"SIGNOFF_DIR": str(tmp_path)}) == 0
     assert "a = 1.5" in capsys.readouterr().out
+
+
+def test_lasting_crossings_ignore_ringing():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    x = np.zeros_like(t)
+    x[(t >= 10e-9) & (t < 40e-9)] = 1.0          # a pulse from 10 to 40 ns
+    x[(t >= 40.3e-9) & (t < 40.6e-9)] = 1.0      # ringing after its end
+    falls = waves.crossings(t, x, 0.5, "fall")
+    assert len(falls) == 2                        # the plain count sees the ring
+    lasting = waves.lasting_crossings(t, x, 0.5, "fall", 3e-9)
+    assert len(lasting) == 1 and abs(lasting[0] - 40.6e-9) < 0.1e-9
+    rises = waves.lasting_crossings(t, x, 0.5, "rise", 3e-9)
+    assert len(rises) == 1 and abs(rises[0] - 10e-9) < 0.1e-9   # the ring's short rise is not an edge

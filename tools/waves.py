@@ -89,6 +89,21 @@ def crossings(time, value, level, direction):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def lasting_crossings(time, value, level, direction, hold):
+    """Crossings (as crossings()) after which value stays on the new side of level for at least hold
+    seconds: a gate's ringing around its threshold on the opposite edge is not counted as an edge."""
+    found = crossings(time, value, level, direction)
+    keep = []
+    for t0 in found:
+        window = (time > t0) & (time <= t0 + hold)
+        after = value[window]
+        if t0 + hold > time[-1] or len(after) == 0:
+            continue
+        if (direction == "rise" and np.all(after > level)) or (direction == "fall" and np.all(after < level)):
+            keep.append(t0)
+    return np.array(keep)
+
+
 def period_average(time, value, period):
     """Moving average over one period (removes the switching ripple); time must be uniform."""
     step = time[1] - time[0]

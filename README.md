@@ -85,14 +85,14 @@ Other figures (schematic):
 | IBIAS | in | ~0.6 V | 10 uA reference current into the pin (until the on-chip reference lands) |
 | VREF | in | 1.2 V | reference voltage (until the on-chip reference lands) |
 | EN | in | 1.8 V | enable; low: passive bridge (gates off), OVP still active |
-| PH0..PH3 | in | 1.8 V | phase code k: QNA's gate falls k*T/16 after the current's rising zero crossing; registered at P0 |
+| PH0..PH3 | in | 1.8 V | phase code k: QNA's gate falls k*T/16 after ZC's rise; in RUN the code steps toward PH one tap every 8 periods |
 | TMODE, TCLK | in | 1.8 V | test mode: bridge gates off, REF = TCLK |
 | LOCK | out | 1.8 V | PLL lock flag (with hysteresis) |
 
 Changes of ports against the plan, and why: ab_rx has the VDRV pad (keeps the bridge's commutation current
 out of the drivers' rail and lets the bench measure gate-drive power); ab_timing also has LSON and GATEN
-outputs (the drivers' low-side-on and enable), PH0..PH3 inputs and PHR0..PHR3 outputs (the code registered at
-P0's rise, so a change of code cannot pass a transitional tap); ab_pll takes IBCP and IBVCO; ab_ramp ramps from
+outputs (the drivers' low-side-on and enable), PH0..PH3 inputs and PHR0..PHR3 outputs (the code register of
+the hand-off sequencer, clocked at P0's rise, so a change of code cannot pass a transitional tap); ab_pll takes IBCP and IBVCO; ab_ramp ramps from
 0 V (no 0.2 V pedestal: below 0.2 V the ramp is under every VERR the loop uses, so PWMO is low there).
 
 ## States
@@ -100,11 +100,12 @@ P0's rise, so a change of code cannot pass a transitional tap); ab_pll takes IBC
 | state | when | bridge | PLL |
 |---|---|---|---|
 | OFF | EN low | gates off (passive diodes); OVP may turn both low sides on | off, VCTRL preset |
-| ACQUIRE | EN high, RUN low, TMODE low | both low sides on (D = 0), so REF is the i*R_on crossing | gear high (4x pump) |
-| RUN | set by LOCK, latched; cleared by EN low, NOREF (REF missing 4 periods) or TMODE | pulses from P0/P8, duty from the EA, D = 1 at entry | gear low |
+| ACQUIRE | EN high, RUN low, TMODE low | both low sides on (D = 0), so REF is the i*R_on crossing; code 2; the EA preset to the floor duty | gear high |
+| RUN | set by LOCK, latched; cleared by EN low, NOREF (REF missing about 4 periods) or TMODE | pulses from P0/P8, duty from the EA; enters at code 2 with D at its floor (the crossing keeps its phase), then one code step every 8 periods toward PH | gear high until the code is at PH with LOCK high at an 8-period tick, then low |
 | TEST | TMODE high | gates off (OVP still acts) | REF = TCLK |
 
-OVP: above 4.26 V both low sides turn on until 4.24 V, whatever EN, LOCK or TMODE.
+OVP: above 4.26 V both low sides turn on until 4.24 V, whatever EN, LOCK or TMODE; after the burst the code
+returns through code 2 and steps again, as at RUN's entry.
 
 ## Phase codes
 
@@ -114,9 +115,10 @@ OVP: above 4.26 V both low sides turn on until 4.24 V, whatever EN, LOCK or TMOD
 | 7.75 | tt | 3 | 0.94 | 0.39 A pk |
 | 9 | ss_hot, ff_cold | 4 | 0.81 | 0.64 A pk |
 
-Codes 0-7 are power codes (leg A on taps 0-7, leg B on 8-15); codes 8-15 reverse the power flow and are for
-test mode only: in operation they are non-power codes, and the receiver stays safe there (OVP bounds VOUT)
-though it does not deliver power. A pulse never ends before the floor tap (P4/P12: D >= 0.5), which keeps the
+Codes 0-5 are power codes (code 5 below D = 0.75); codes 6-15 return power to the coil above the floor duty:
+in RUN they are non-power codes that the receiver survives (OVP bounds VOUT), and test mode locks all 16 with
+the bridge off. The comparator can see the current turn positive only while QNA conducts, a window
+W = T(1 - k/16 - D/2) before the next pulse; codes and duty keep W at 37 ns or more. A pulse never ends before the floor tap (P4/P12: D >= 0.5), which keeps the
 loop above the peak of P(D), where a longer pulse delivers less power.
 
 ## Key parameters
@@ -126,9 +128,10 @@ loop above the peak of P(D), where a longer pulse delivers less power.
 | switching frequency | 6.78 MHz (T = 147.49 ns), tap step T/16 = 9.22 ns |
 | bridge | QN 18 mm, QP 33 mm, L = 0.5 um (g5v0d10v5) |
 | ramp | 0 to 1.2 V in T/2 (19 uA into a 1 pF MIM) |
-| EA | two-stage Miller OTA, VOUT/3.5 against VREF, mid-band gain 84, zero 7.6 kHz, pole 120 kHz |
+| EA | two-stage Miller OTA, VOUT/3.5 against VREF, mid-band gain 84, zero 7.6 kHz, pole 120 kHz; preset to 0.45 V while RUN is low |
 | OVP | 4.26 V rising, 4.24 V falling |
-| ZCD | ~10 mV hysteresis, ZC held high >= 14 ns |
+| ZCD | 7.5-10.7 mV hysteresis, ZC held high >= 14 ns, decision held while QNA is off |
+| PLL | pump 10.4 uA (gear high) / 1 uA (RUN), R 19.6 / 51 kOhm, C1 54 pF; pump timer about T/4; lock detector near window T/44 (3.4 ns), 5T/44 once locked |
 
 ## How to run
 

@@ -59,3 +59,38 @@ Each failure met while designing, with its cause and fix. Figures name the run (
 - What was done: the rectifier run is cut to about 6 us (start, then a 16-period window) and leaves out the
   load step (make step runs it); the pll run holds each code 1 us. Still open: fewer devices in the lock
   detector and the tap loads.
+
+## ab_ea: a preset of C1 alone leaves VERR at the floor for microseconds
+- Seen: `bench/blocks/ea.sp` at tt (schematic), first preset for DR11: the second stage off and C1 charged to
+  VFLR - VREF while RUN was low; VERR sat near 0 V, and after RUN rose it climbed to the preset only with
+  R2 C2 (1.3 us): 0.24 V 2 us later.
+- Cause: with the OTA's output forced, C2 (VERR to X) was charged to the whole of VREF; at RUN's rise the
+  OTA sees no error (X = VFB) and nothing moves VERR but the current through R2.
+- Fix: VERR is held at VFLR too (a transmission gate) and the 30 uA sink is switched off while RUN is low.
+  Same deck: VERR 0.45 V before RUN at all four corners, 0.08-0.18 V for about a microsecond after RUN's
+  rise (the second stage coming on), below the ramp at the floor tap (0.6 V) throughout.
+
+## Receiver decks: trtol = 7 triples the cost
+- Seen: the pll deck's first 1.5 us at tt (schematic, 1 ns maximum step): with trtol = 7 the run had not
+  finished after 10 CPU-minutes (over 400 CPU-seconds per simulated us); with trtol = 20 it took 228 s
+  (152 s/us), and 239 s with `.option bypass=1` added (no gain).
+- Cause: the ring VCO, the tap paths and the kit flops switch somewhere in almost every nanosecond; the
+  tighter truncation-error bound shortens every step around those edges.
+- Fix: the receiver decks keep trtol = 20 with a 1 ns maximum step; the comparison of edge times with a
+  0.25 ns maximum step is below.
+- Comparison (the pll deck's first 1.5 us at tt, ACQUIRE, schematic, trtol = 20): with a 1 ns maximum step
+  ZC's and REF's rising edges came up to 1.39 ns away from those of a 0.25 ns run, and FB had 9 rising
+  edges where the 0.25 ns run had 11; the coil current's zero crossings agreed within 68 ps. The
+  comparator, reading a V_DS that moves about 2 mV/ns, is what the long steps get wrong. The receiver
+  decks therefore keep the 0.25 ns maximum step (0.25 ns: 346 CPU-seconds for the 1.5 us, 230 s/us,
+  with the first cut's lock detector; 1 ns: 210 s).
+
+## ab_pfdcp: the RUN pump too weak against its own offset charge
+- Seen: the pll deck's lock and hand-off at tt (schematic, 7 us, the steered pump at 0.27 uA in RUN with
+  R = 98 kOhm): the gear dropped at 5.92 us and over the next 8 periods the gate-edge error drifted from
+  +0.9 to +2.1 ns, past the 2 ns of the tap-error row.
+- Cause: the pump-alone bench had shown a net 0.1-0.2 fC a cycle at zero error; against 0.27 uA that is a
+  static error of 0.4-0.7 ns before the tank's gain and the replica's, and the proportional gain fell 7x
+  at the gear's drop.
+- Fix: RUN at 1 uA with R = 51 kOhm (the same I R^2 C1, so the same margins by hand, about 1.9x the
+  crossover); the gear's drop now lowers the proportional gain 4x. Pump alone at tt: -0.22 ns.

@@ -1,7 +1,7 @@
-# Review table: findings DR1-DR10 of the plan's design review
+# Review table: findings DR1-DR16 of the design reviews
 
-Each finding of the plan's review (faults DR1-DR10, with their fixes in the architecture) and the test or
-run that covers it in this project, with its status. "Covered now" means the named bench prints the
+Each finding of the plan's review (DR1-DR10) and of the review of the first transistor cut (DR11-DR16), with
+their fixes in the architecture, and the test or run that covers it in this project, with its status. "Covered now" means the named bench prints the
 figure on transistors (schematic view) today; the figure itself is in the README's table with its run.
 
 | id | finding (short) | test or run | status |
@@ -16,3 +16,9 @@ figure on transistors (schematic view) today; the figure itself is in the README
 | DR8 | loss budget left out pins and gate charge | `rectifier` prints the loss split (pgate_mw, ppins_mw, pctrl_mw, prest_mw); `bridge` prints rds_n_mohm, rds_p_mohm, qg_nc, pgate_mw | covered now |
 | DR9 | simulation budget | `rectifier` and `pll` print cpu_s_per_us; the CI's wall time is printed by .ci/run | covered now: about 6 CPU-minutes per simulated us (README), far over the plan's budget; docs/failures.md says what was cut |
 | DR10 | lock budget at the extreme corners | VCTRL preset and gear (ab_pfdcp); `pll` prints pullin_us and lock_us separately at every corner | covered now: tt pull-in 0.44 us, lock 5.07 us; ss_cold no lock in 9 us (listed under lock_time) |
+| DR11 | the ACQUIRE-to-RUN hand-off steps the current's crossing while the pump drops | ab_timing's sequencer (RUN enters at code 2, one step every 8 periods toward PH, gear high until the code is at PH with LOCK at a tick; an OVP burst returns the same way); ab_ea's preset (VERR and C1 at 0.45 V, the floor duty, while RUN is low); `pll` prints entry_step_ns and lock_drops at every corner; `bench/blocks/timing.sp` and `bench/blocks/ea.sp` | STATUS_DR11 |
+| DR12 | the blanking hold makes REF follow the bridge's own edge | ab_zcd holds its decision through the blank (`bench/blocks/zcd_blank.sp`: no ZC edge at the blank at any corner); ab_pfdcp's pump timer (a missed REF edge pumps 31-39 ns); `pll` and `rectifier` print ZC rises per period | STATUS_DR12 |
+| DR13 | lock window inside the loop's settling; 0.53 ns uncancelled in the feedback path | P0/P8 through a copy of the tap mux's path (ab_timing); a pump with its idle branch held at VCTRL and a faster integral path (ab_pfdcp); a 50-device lock detector with a 3.4 ns near window (ab_lockdet); `pll` prints static_err_ns and lock_us at every corner | STATUS_DR13 |
+| DR14 | neither deck reaches the state its rows judge | `rectifier` starts in RUN from presets (`bench/rectifier_presets.spice`, made by tools/presets.py through make presets and make trim) and keeps the vout_held guard; `pll` measures lock from EN through the hand-off, then steps the codes 0-7 with VREF raised | STATUS_DR14 |
+| DR15 | the simulation cost would push CI past its time limit | the lock detector cut from 480 to about 50 devices, the twelve tap dummies replaced by their capacitance; trtol and step compared (docs/failures.md); each deck prints cpu_s_per_us; .ci/run prints its CPU-minutes and wall time | STATUS_DR15 |
+| DR16 | the regulation loop's phase margin has no affordable run | `rectifier` breaks the loop at VERR: runs 2 and 3 (VERR and VOUT perturbed) give dI/dVERR and dI/dVOUT, the AC run of a second ab_ea gives the EA's response with its divider; pm_deg and crossover_khz from their product with the output network, at every corner | STATUS_DR16 |
