@@ -34,6 +34,14 @@
 .ic v(VOUTB)=4.2 v(VCOUT)=4.2 v(VOUT)=4.2 v(VDRV)=4.2
 .ic v(xrx.RUN)=0 v(xrx.xtim.RUNQB)={vdd}
 
+* only the vectors the post and the presets read (a run saving every node holds several GB)
+.save v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV) v(xrx.GEAR) v(xrx.PHR0)
++ v(xrx.PHR1) v(xrx.PHR2) i(vmac1) i(vmac1) v(e1) v(e4) v(COIL1) v(COIL2) v(VOUTB) v(xrx.xpll.xvco.x1)
++ v(xrx.xpll.xvco.x2) v(xrx.xpll.xvco.x3) v(xrx.xpll.xvco.x4) v(xrx.xpll.xvco.x5) v(xrx.xpll.xvco.x6)
++ v(xrx.xpll.xvco.x7) v(xrx.xpll.xvco.x8) v(xrx.xpll.xvco.y1) v(xrx.xpll.xvco.y2) v(xrx.xpll.xvco.y3)
++ v(xrx.xpll.xvco.y4) v(xrx.xpll.xvco.y5) v(xrx.xpll.xvco.y6) v(xrx.xpll.xvco.y7) v(xrx.xpll.xvco.y8)
++ v(xrx.VCTRL) v(xrx.xpll.xpfd.nz) v(xrx.VERR) v(xrx.xea.C1T) v(xrx.xea.X) v(xrx.RAMP) v(xrx.xzcd.LD)
++ v(xrx.ZC) v(xrx.xzcd.ZD) v(LOCK) v(xrx.RUN) v(xrx.GEAR) v(xrx.PHR0) v(xrx.PHR1) v(xrx.PHR2)
 .option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=20 klu
 .tran 0.1n {tend} 0 0.25n
 .meas tran t_per param='tper'

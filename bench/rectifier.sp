@@ -33,8 +33,8 @@
 * the EA alone for its AC response (the loop broken at VERR, DR16): bench bias 10 uA, RUN high; its VOUT
 * input is 4.2 V with a DC servo (VERR through a 1e6 s low-pass) that holds the EA in its linear range at
 * DC and is open at every frequency of the AC run; in the transient runs it sits at its operating point
-vea_ac eaacx eaout dc 0 ac 1
-bea_srv eaacx 0 v = 4.2 - 0.01*(v(ealp)-0.9)
+vea_ac eaout eaacx dc 0 ac 1
+bea_srv eaacx 0 v = 4.2 - (v(ealp)-0.9)
 rea_lp eaerr ealp 1g
 cea_lp ealp 0 1m
 iea_ib vddb eaib dc 10u
@@ -50,6 +50,15 @@ cea_l eaerr 0 30f
 .csparam v_dd={vdd}
 .csparam phi_used={phi_emf}
 .csparam snap={snap}
+* only the vectors the measures, the post and the presets read (a run saving every node holds several GB)
+.save v(COIL1) v(COIL2) i(vmac1) i(vmac2) v(vddb) i(vvdd) v(vrefb) i(vvref) v(IBIAS) v(VOUTB) v(VCOUT)
++ v(xrx.xea.X) v(xrx.VERR) v(xrx.INA) v(AC1) v(AC2) i(vmvdrv) i(vmvout) i(vmpgnd) v(LOCK) v(xrx.RUN) v(xrx.ZC)
++ v(xrx.GNA) v(xrx.REF) v(xrx.FB) v(eaerr) v(e1) v(e4) v(xrx.xpll.xvco.x1) v(xrx.xpll.xvco.x2)
++ v(xrx.xpll.xvco.x3) v(xrx.xpll.xvco.x4) v(xrx.xpll.xvco.x5) v(xrx.xpll.xvco.x6) v(xrx.xpll.xvco.x7)
++ v(xrx.xpll.xvco.x8) v(xrx.xpll.xvco.y1) v(xrx.xpll.xvco.y2) v(xrx.xpll.xvco.y3) v(xrx.xpll.xvco.y4)
++ v(xrx.xpll.xvco.y5) v(xrx.xpll.xvco.y6) v(xrx.xpll.xvco.y7) v(xrx.xpll.xvco.y8) v(xrx.VCTRL)
++ v(xrx.xpll.xpfd.nz) v(xrx.xea.C1T) v(xrx.RAMP) v(xrx.xzcd.LD) v(xrx.xzcd.ZD) v(xrx.GEAR) v(xrx.PHR0)
++ v(xrx.PHR1) v(xrx.PHR2)
 .option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=20 klu
 .tran 0.1n {tend} 0 0.25n
 
@@ -58,11 +67,16 @@ cea_l eaerr 0 30f
 run
 rusage time
 let tlen = tw2 - tw1
-meas tran ecoil integ par('(v(COIL1)-v(COIL2))*i(vmac1)') from=$&tw1 to=$&tw2
-meas tran evdd integ par('-v(vddb)*i(vvdd)') from=$&tw1 to=$&tw2
-meas tran evref integ par('-v(vrefb)*i(vvref)') from=$&tw1 to=$&tw2
-meas tran eibias integ par('v(IBIAS)*10u') from=$&tw1 to=$&tw2
-meas tran eload integ par('v(VOUTB)*v(VOUTB)') from=$&tw1 to=$&tw2
+let w_coil = (v(COIL1)-v(COIL2))*i(vmac1)
+meas tran ecoil integ w_coil from=$&tw1 to=$&tw2
+let w_vdd = -v(vddb)*i(vvdd)
+meas tran evdd integ w_vdd from=$&tw1 to=$&tw2
+let w_vref = -v(vrefb)*i(vvref)
+meas tran evref integ w_vref from=$&tw1 to=$&tw2
+let w_ibias = v(IBIAS)*10e-6
+meas tran eibias integ w_ibias from=$&tw1 to=$&tw2
+let w_load = v(VOUTB)*v(VOUTB)
+meas tran eload integ w_load from=$&tw1 to=$&tw2
 meas tran vc1 find v(VCOUT) at=$&tw1
 meas tran vc2 find v(VCOUT) at=$&tw2
 meas tran vout_avg_v avg v(VOUTB) from=$&tw1 to=$&tw2
@@ -70,13 +84,23 @@ meas tran vx_avg avg v(xrx.xea.X) from=$&tw1 to=$&tw2
 meas tran verr_avg avg v(xrx.VERR) from=$&tw1 to=$&tw2
 meas tran ictrl_a avg i(vvdd) from=$&tw1 to=$&tw2
 meas tran ina_avg avg v(xrx.INA) from=$&tw1 to=$&tw2
-meas tran icoil_pk_a max par('abs(i(vmac1))') from=$&tw1 to=$&tw2
-meas tran vbs integ par('(v(AC1)-v(AC2))*sin(2*pi*6.78meg*time)') from=$&tw1 to=$&tw2
-meas tran vbc integ par('(v(AC1)-v(AC2))*cos(2*pi*6.78meg*time)') from=$&tw1 to=$&tw2
-meas tran ibs integ par('i(vmac1)*sin(2*pi*6.78meg*time)') from=$&tw1 to=$&tw2
-meas tran ibc integ par('i(vmac1)*cos(2*pi*6.78meg*time)') from=$&tw1 to=$&tw2
-meas tran pgate_w avg par('-v(VOUTB)*i(vmvdrv)') from=$&tw1 to=$&tw2
-meas tran ppins_w avg par('0.025*(i(vmac1)*i(vmac1)+i(vmac2)*i(vmac2)+i(vmvout)*i(vmvout)+i(vmvdrv)*i(vmvdrv)+i(vmpgnd)*i(vmpgnd))') from=$&tw1 to=$&tw2
+let a_coil = abs(i(vmac1))
+meas tran icoil_pk_a max a_coil from=$&tw1 to=$&tw2
+let v_br = v(AC1)-v(AC2)
+let s_ref = sin(2*pi*6.78e6*time)
+let c_ref = cos(2*pi*6.78e6*time)
+let vbs_w = v_br*s_ref
+let vbc_w = v_br*c_ref
+let ibs_w = i(vmac1)*s_ref
+let ibc_w = i(vmac1)*c_ref
+meas tran vbs integ vbs_w from=$&tw1 to=$&tw2
+meas tran vbc integ vbc_w from=$&tw1 to=$&tw2
+meas tran ibs integ ibs_w from=$&tw1 to=$&tw2
+meas tran ibc integ ibc_w from=$&tw1 to=$&tw2
+let w_gate = -v(VOUTB)*i(vmvdrv)
+meas tran pgate_w avg w_gate from=$&tw1 to=$&tw2
+let w_pins = 0.025*(i(vmac1)*i(vmac1)+i(vmac2)*i(vmac2)+i(vmvout)*i(vmvout)+i(vmvdrv)*i(vmvdrv)+i(vmpgnd)*i(vmpgnd))
+meas tran ppins_w avg w_pins from=$&tw1 to=$&tw2
 let pin_mw = 1000*(ecoil+evdd+evref+eibias)/tlen
 let pload_mw = 1000*(eload/rload + 0.5*22u*(vc2*vc2-vc1*vc1))/tlen
 let iout_ma = 1000*eload/rload/tlen/vout_avg_v
@@ -129,32 +153,34 @@ alterparam dverr=0.02
 reset
 run
 rusage time
-meas tran vc1 find v(VCOUT) at=$&tw1
-meas tran vc2 find v(VCOUT) at=$&tw2
-meas tran eload integ par('v(VOUTB)*v(VOUTB)') from=$&tw1 to=$&tw2
-meas tran vout_avg_v avg v(VOUTB) from=$&tw1 to=$&tw2
-meas tran verr_avg avg v(xrx.VERR) from=$&tw1 to=$&tw2
-let tlen = tw2 - tw1
-let idel_ma = 1000*(eload/rload/tlen/vout_avg_v + 22u*(vc2-vc1)/tlen)
-echo idel2_ma = $&idel_ma
-echo vout2_v = $&vout_avg_v
-echo verr2_v = $&verr_avg
+meas tran vc1_p find v(VCOUT) at=$&tw1
+meas tran vc2_p find v(VCOUT) at=$&tw2
+let w_load = v(VOUTB)*v(VOUTB)
+meas tran eload_p integ w_load from=$&tw1 to=$&tw2
+meas tran vout_avg_v_p avg v(VOUTB) from=$&tw1 to=$&tw2
+meas tran verr_avg_p avg v(xrx.VERR) from=$&tw1 to=$&tw2
+let tlen_p = tw2 - tw1
+let idel_ma_p = 1000*(eload_p/rload/tlen_p/vout_avg_v_p + 22u*(vc2_p-vc1_p)/tlen_p)
+echo idel2_ma = $&idel_ma_p
+echo vout2_v = $&vout_avg_v_p
+echo verr2_v = $&verr_avg_p
 alterparam dverr=0
 alterparam dvout=0.02
 alterparam vrefv=1.2057143
 reset
 run
 rusage time
-meas tran vc1 find v(VCOUT) at=$&tw1
-meas tran vc2 find v(VCOUT) at=$&tw2
-meas tran eload integ par('v(VOUTB)*v(VOUTB)') from=$&tw1 to=$&tw2
-meas tran vout_avg_v avg v(VOUTB) from=$&tw1 to=$&tw2
-meas tran verr_avg avg v(xrx.VERR) from=$&tw1 to=$&tw2
-let tlen = tw2 - tw1
-let idel_ma = 1000*(eload/rload/tlen/vout_avg_v + 22u*(vc2-vc1)/tlen)
-echo idel3_ma = $&idel_ma
-echo vout3_v = $&vout_avg_v
-echo verr3_v = $&verr_avg
+meas tran vc1_p find v(VCOUT) at=$&tw1
+meas tran vc2_p find v(VCOUT) at=$&tw2
+let w_load = v(VOUTB)*v(VOUTB)
+meas tran eload_p integ w_load from=$&tw1 to=$&tw2
+meas tran vout_avg_v_p avg v(VOUTB) from=$&tw1 to=$&tw2
+meas tran verr_avg_p avg v(xrx.VERR) from=$&tw1 to=$&tw2
+let tlen_p = tw2 - tw1
+let idel_ma_p = 1000*(eload_p/rload/tlen_p/vout_avg_v_p + 22u*(vc2_p-vc1_p)/tlen_p)
+echo idel3_ma = $&idel_ma_p
+echo vout3_v = $&vout_avg_v_p
+echo verr3_v = $&verr_avg_p
 let t_sim_us = 1e6*($tsim1 + 2*tend)
 echo t_sim_us = $&t_sim_us
 * --- run 4: the EA's AC response with its divider

@@ -5,8 +5,9 @@
 * latch, VERR, C_RX's voltage, the EMF's phase, vtank0): generated, one column a corner
 .include rectifier_presets.spice
 * the EA at rest at that duty: VERR and C1's far plate at p_verr (no current in R2), X at VREF; with the
-* rectifier's perturbations (dverr on VERR; dvout on VOUT and, through the divider, on all three)
-.ic v(xrx.VERR)={p_verr+dverr+dvout/3.5} v(xrx.xea.C1T)={p_verr+dverr+dvout/3.5} v(xrx.xea.X)={vrefv+dvout/3.5}
+* rectifier's perturbations (dverr on VERR; dvout on VOUT and, through the divider, on VERR and C1's
+* plate; the deck raises vrefv with VOUT, so X at VREF follows)
+.ic v(xrx.VERR)={p_verr+dverr+dvout/3.5} v(xrx.xea.C1T)={p_verr+dverr+dvout/3.5} v(xrx.xea.X)={vrefv}
 * state presets that follow from the code rather than from a run: RUN latched, the code register at the
 * corner's code, the gear released (SETTLED high); kit flops are preset on their slave latch's node
 .ic v(xrx.RUN)={vdd} v(xrx.xtim.RUNQB)=0

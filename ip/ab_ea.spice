@@ -8,6 +8,9 @@
 * so C1 is charged to VFLR - VREF, VFLR = 3/8 VREF = 0.45 V from a divider that draws only then; at RUN's
 * rise, with VOUT at 4.2 V, VERR starts at VFB + VFLR - VREF = 0.45 V, below the ramp at the floor tap
 * (0.6 V): RUN starts at the floor duty with an integrator that holds it there.
+* Simulated (bench/blocks/ea.sp, schematic): VERR 0.452 / 0.452 / 0.453 / 0.452 V before RUN (tt / ss_cold /
+* ss_hot / ff_cold), C1 at -0.75 V; for about a microsecond after RUN's rise VERR dips to 0.08-0.18 V (the
+* second stage coming on), below the floor tap's ramp level throughout; supply 39-44 uA with the divider.
 .subckt ab_ea VOUT VREF RUN IB VDD VSS VERR
 * divider 5:2 of equal units (49 kOhm each, res_high_po 0.35 x 48 um): VFB = VOUT * 2/7 = 1.2 V at 4.2 V
 xrt1 VOUT DT1 VSS sky130_fd_pr__res_high_po_0p35 l=48 $ top, unit 1 of 5

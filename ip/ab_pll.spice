@@ -8,10 +8,9 @@
 * tap has the same wire estimate, so the 16 taps are loaded alike.
 *
 * Ports: REF FB EN GEAR IBCP IBVCO VDD VSS PH0 PH1 PH2 PH3 P0 P4 P8 P12 FBTAP VCTRL LOCK NOREF
-* Simulated: bench/blocks/pll_core.sp (lock from EN, static phase error, per code and gear), schematic
-* with wire estimates, no mismatch. The deck needs a max step of 0.25 ns: with 1 ns, a kit flop in the
-* PFD flipped state in one long step (a numerical artefact, gone at 0.25 ns). About 900 transistors,
-* about 40 CPU minutes for 6 us at tt.
+* Simulated: bench/blocks/pll_core.sp (lock from EN, static phase error, per code and gear) and in the
+* receiver (bench/pll.sp), schematic with wire estimates, no mismatch. Decks keep a 0.25 ns maximum step
+* (docs/failures.md). About 590 transistors with the 59-device lock detector.
 *
 .subckt ab_pll REF FB EN GEAR IBCP IBVCO VDD VSS PH0 PH1 PH2 PH3 P0 P4 P8 P12 FBTAP VCTRL LOCK NOREF
 xpfd REF FB EN GEAR IBCP VDD VSS VCTRL UP DN ab_pfdcp

@@ -9,6 +9,11 @@
 * Hand-off sequencer (DR11): the code PHR[3:0] (the tap mux's select) is 2 outside RUN and during OVP;
 * in RUN it steps one tap toward PH every 8 periods of P0M; in TEST it follows PH at each P0M edge.
 * GEAR stays high until the code has reached PH and LOCK was high at the next 8-period tick.
+* Simulated: bench/blocks/timing.sp at tt (schematic; bench taps, LOCK at 50 ns, PH = 5): code 2, 3, 4, 5 at
+* 8-period steps (the first at 1.20 us), GEAR down at 4.74 us; pulses of D = 0.7 and, at PWMO before the
+* floor tap, T/4; RRST 1.83 ns. In the receiver (make presets, tt, ss_cold, ss_hot) the code stepped as
+* above; at ff_cold it stepped erratically (cause not found, listed). Not simulated: a PH change on the
+* clock edge, the other corners in the block deck.
 .subckt ab_timing P0 P8 P4 P12 PWMO ZC TCLK TMODE EN LOCK NOREF OVP PH0 PH1 PH2 PH3 VDD VSS
 + INA INB RRST REF GEAR RUN LSON GATEN PHR0 PHR1 PHR2 PHR3
 * --- REF multiplexer (copied in ab_drvrep)

@@ -112,3 +112,11 @@ def test_lasting_crossings_ignore_ringing():
     assert len(lasting) == 1 and abs(lasting[0] - 40.6e-9) < 0.1e-9
     rises = waves.lasting_crossings(t, x, 0.5, "rise", 3e-9)
     assert len(rises) == 1 and abs(rises[0] - 10e-9) < 0.1e-9   # the ring's short rise is not an edge
+
+
+def test_log_values_takes_the_first_of_repeated_names(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vout_avg_v = 4.1965\nvx_avg = 1.2\nvout_avg_v = 4.2163\n")
+    assert waves.log_values(log, ["vout_avg_v", "vx_avg"]) == {"vout_avg_v": 4.1965, "vx_avg": 1.2}
+    log.write_text("vout_avg_v = 4.2163\nvout_avg_v = 4.1965\n")
+    assert waves.log_values(log, ["vout_avg_v"]) == {"vout_avg_v": 4.2163}

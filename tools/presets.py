@@ -153,6 +153,7 @@ def main(argv):
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--source", default="", help="the run's name, for the column's comment")
     parser.add_argument("--trim", action="store_true", help="FOLDER is a rectifier run: trim VERR only")
+    parser.add_argument("--set-verr", type=float, help="with --trim: set the corner's VERR to this value instead")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     col = CORNERS.index(args.corner)
@@ -160,14 +161,16 @@ def main(argv):
         table, made = read_table(args.out)
         if not made[col]:
             raise waves.MeasureError(f"the {args.corner} column was never generated: nothing to trim")
-        step = trim_step(folder / "run.log")
+        if "p_verr" not in table:
+            raise waves.MeasureError(f"{args.out}: no VERR preset to trim")
+        step = (args.set_verr - table["p_verr"][col]) if args.set_verr is not None else trim_step(folder / "run.log")
         if "p_verr" not in table:
             raise waves.MeasureError(f"{args.out}: no VERR preset to trim")
         for key in SHIFTED:
             if key in table:
                 table[key][col] += step
         sources = sources_of(args.out)
-        sources[col] += f"; VERR trimmed {step * 1e3:+.1f} mV from {args.source or folder}"
+        sources[col] += f"; VERR moved {step * 1e3:+.1f} mV ({args.source or folder})"
         write_table(args.out, table, made, sources)
         print(f"VERR and C1's node moved {step * 1e3:+.2f} mV")
         return 0

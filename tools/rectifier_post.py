@@ -16,7 +16,8 @@ FB on a uniform grid), and prints:
   zc_edges_min, zc_edges_max   ZC rises per period (DR5, DR12)
   gm_ma_per_v, gout_ma_per_v   the modulator gain dI/dVERR and the bridge's dI/dVOUT at a fixed VERR,
                    from runs 1-3 (the delivered current: the load's plus C_OUT's, over each window)
-  pm_deg, crossover_khz   the regulation loop broken at VERR (DR16): L(s) = -gm H(s) Z(s), with H the
+  pm_deg, crossover_khz   (with pm_measured = 1; 0 when the operating point has no margin: no crossover,
+                   or the loop's sign reversed, and then no pm_deg) the regulation loop broken at VERR (DR16): L(s) = -gm H(s) Z(s), with H the
                    EA's response with its divider (ea_ac.txt, the deck's AC run) and Z the output network:
                    the load, the bridge's output conductance and C_OUT 22 uF with 10 mOhm
   cpu_s_per_us     ngspice analysis time per simulated microsecond, over the three transient runs
@@ -78,21 +79,9 @@ def small_signal(runs):
 def read_ac(path):
     """ea_ac.txt: frequency, then the real and imaginary parts of VERR per volt at the EA's VOUT input
     (wrdata of vr() and vi(); a complex frequency scale writes its zero imaginary part too)."""
-    path = Path(path)
-    if not path.is_file():
-        raise waves.MeasureError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            rows.append([float(w) for w in words])
-        except ValueError:
-            raise waves.MeasureError(f"{path}:{number}: not a row of numbers") from None
-    if len(rows) < 10 or len({len(r) for r in rows}) != 1 or len(rows[0]) not in (3, 6):
+    data = waves.read_rows(path)
+    if len(data) < 10 or data.shape[1] not in (3, 6):
         raise waves.MeasureError(f"{path}: expected rows of 3 or 6 numbers")
-    data = np.array(rows)
     if data.shape[1] == 6:   # (f, 0, re, 0, im, 0) pairs for each column
         freq, re, im = data[:, 0], data[:, 2], data[:, 4]
     else:
@@ -148,7 +137,11 @@ def measure(folder):
     out["lock_drops"] = falls_after_start(t, d["lock"], half)
     out["run_drops"] = falls_after_start(t, d["run"], half)
     zc = waves.crossings(t, d["zc"], half, "rise")
-    edges = np.arange(t[0], t[-1] - e["t_per"], e["t_per"])
+    if len(zc) == 0:
+        raise waves.MeasureError("ZC never rises")
+    # one bin a period, its bounds half a period away from the first ZC rise
+    edges = np.arange(zc[0] - e["t_per"] / 2, t[-1] - e["t_per"], e["t_per"])
+    edges = edges[edges >= t[0]]
     if len(edges) < 2:
         raise waves.MeasureError("the run is shorter than a period")
     counts = np.histogram(zc, bins=edges)[0]
@@ -157,7 +150,14 @@ def measure(folder):
     gm, gbv = small_signal([(loop[f"idel{k}_ma"], loop[f"vout{k}_v"], loop[f"verr{k}_v"]) for k in (1, 2, 3)])
     out["gm_ma_per_v"], out["gout_ma_per_v"] = 1e3 * gm, 1e3 * gbv
     freq, h = read_ac(folder / "ea_ac.txt")
-    out["pm_deg"], out["crossover_khz"] = loop_margin(freq, h, gm, gbv, e["r_load"])
+    try:
+        out["pm_deg"], out["crossover_khz"] = loop_margin(freq, h, gm, gbv, e["r_load"])
+        out["pm_measured"] = 1
+    except waves.MeasureError as error:
+        # no margin exists for this operating point (no crossover, or the loop's sign reversed): pm_deg is
+        # not printed, so the row misses, and the reason goes to the log
+        print(f"rectifier_post: no phase margin: {error}", file=sys.stderr)
+        out["pm_measured"] = 0
     out["cpu_s_per_us"] = total_analysis_seconds(log) / loop["t_sim_us"]
     return out
 

@@ -16,10 +16,9 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file written with wr_singlescale set (columns: time, then one per vector).
-
-    names: the vectors' names, in the order written. Returns {'time': array, name: array}."""
+def read_rows(path):
+    """The rows of numbers of an ngspice wrdata file (a first line of vector names, wr_vecnames, is
+    skipped); every row must have as many numbers as the first."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -34,12 +33,21 @@ def read_wrdata(path, names):
             if number == 1:
                 continue  # a header of vector names (wr_vecnames)
             raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != len(names) + 1:
-            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {len(names) + 1}")
+        if rows and len(values) != len(rows[0]):
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {len(rows[0])}")
         rows.append(values)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows of data")
-    data = np.array(rows)
+    return np.array(rows)
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale set (columns: time, then one per vector).
+
+    names: the vectors' names, in the order written. Returns {'time': array, name: array}."""
+    data = read_rows(path)
+    if data.shape[1] != len(names) + 1:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {len(names) + 1}")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
@@ -47,14 +55,15 @@ def read_wrdata(path, names):
 
 
 def log_values(path, names):
-    """The figures 'name = number' that ngspice printed in a run log, for the names asked."""
+    """The figures 'name = number' that ngspice printed in a run log, for the names asked; a name printed
+    more than once (a deck that runs again) takes its first value."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match and match[1].lower() in names:
+        if match and match[1].lower() in names and match[1].lower() not in found:
             try:
                 found[match[1].lower()] = float(match[2])
             except ValueError:

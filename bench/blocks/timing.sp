@@ -30,8 +30,6 @@ xt p0 p8 p4 p12 pwmo zc 0 0 en lock 0 0 vdd 0 vdd 0 vdd 0 ina inb rrst ref gear 
 .meas tran itim_ua avg i(vdd) from=300n to=900n
 .control
 run
-rusage time totiter tranpoints
-wrdata /tmp/timing_dbg.txt v(phr0) v(phr1) v(phr2) v(phr3) v(xt.q0) v(xt.q1) v(xt.q2) v(xt.tick) v(run) v(gear) v(xt.p0m)
 let n = 4
 while n < 40
   let tc = 50n + n*147.4926n

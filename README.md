@@ -8,10 +8,14 @@ that the coil sees, so the receiver regulates without a post-regulator. The gate
 a replica in the PLL's feedback (ab_drvrep), so edges stay on their tap across corners.
 
 The bridge and drivers are g5v0d10v5 devices on VOUT; the control runs on a 1.8 V rail. This release is
-the first cut: the whole receiver as hand-written transistor schematics with estimated wire loads. It does
-not yet regulate at the typical corner: it locks and enters RUN, then the bridge's edges drift and C_OUT
-discharges (see the results and `signoff/pending`). Corners and mismatch are closed next; then ab_zcd is drawn; then the real-number
-model and the test-mode logic. What is not built or not met is listed in `signoff/pending`.
+the whole receiver as hand-written transistor schematics with estimated wire loads, with the repairs of the
+review of the first cut (DR11-DR16): RUN enters at code 2 with the duty at its floor and steps one tap every
+8 periods toward PH; the comparator holds its decision while QNA is off; P0/P8 pass a copy of the tap
+mux's path; the charge pump steers its idle current into a node held at VCTRL and bounds what a missed REF
+edge can pump; the lock detector is a 59-device transistor circuit. At the typical corner it holds 100 mA at 4.197 V with 86.5 % efficiency (schematic);
+the 9 V corners, the phase margin, the lock time and the tap error are still open. Corners, mismatch and
+ab_zcd's layout come next, then the real-number model and the test-mode logic. What is not built or not
+met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -26,35 +30,32 @@ model and the test-mode logic. What is not built or not met is listed in `signof
               ab_zcd --ZC--> ab_timing --REF--> ab_pll [ab_pfdcp -> ab_vco (16 taps) -> ab_tapmux, ab_lockdet]
                               ^  ^   ^  ^                 |  P0 P4 P8 P12            | FBTAP
                               |  |   |  +--- LOCK NOREF --+                          v
-                              |  |   +--- PHR0..3 (PH registered at P0) -----> ab_tapmux
+                              |  |   +--- PHR0..3 (the sequencer's code) ------> ab_tapmux
                               |  |                                      ab_drvrep (REF-mux + set-cell copies,
                               |  +-- PWMO <- ab_pwm <- RAMP <- ab_ramp <- RRST     1:50 driver) --FB--> ab_pfdcp
-                              |                    \<- VERR <- ab_ea <- VOUT, VREF (RUN holds D = 1)
+                              |                    \<- VERR <- ab_ea <- VOUT, VREF (preset to the floor duty until RUN)
                               +-- OVP <- ab_ovp <- VOUT, VREF (always on)
             ab_bias: IBIAS (10 uA in) -> 10 uA to each block's IB
 ```
 
 ## Results
 
-Figures from the schematic view (transistors with estimated wire loads, no mismatch unless said); each names
-the run that made it: `signoff sim signoff/alert_bridge.toml BENCH --corner CORNER` (or the block deck
-named). The whole table at every corner is printed by `signoff run signoff/alert_bridge.toml` in CI.
-
-Rows of the specification (limits from `signoff/alert_bridge.limits.toml`). Run: the full
-`signoff run signoff/alert_bridge.toml` of this release (schematic view, every corner), made before the
-last changes to the decks' measurement lines; CI runs the same benches again. "pending" rows are in `signoff/pending` with their reasons.
+Figures from the schematic view (transistors with estimated wire loads, no mismatch unless said). Runs:
+`signoff sim signoff/alert_bridge.toml BENCH --corner CORNER` of this release's decks (the rectifier from
+the presets in `bench/rectifier_presets.spice`); CI runs the same benches at every corner with
+`signoff run signoff/alert_bridge.toml`. Rows not met are in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| output (vout_v, rectifier) | 4.116-4.284 V | miss (4.158 V mean, C_OUT -140 mA) | miss | miss (4.161 V, C_OUT -3.2 mA) | miss (4.164 V, C_OUT +113 mA, D 0.56) | pending |
-| efficiency (rectifier, schematic) | >= 80 % tt, >= 72 % | miss (coil power < 0) | miss (coil power < 0) | 75.2 % | 90.9 % (C_OUT charging, counted) | pending |
-| control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.437 mA | - | - | - | met |
-| lock time (lock_us, pll) | <= 10 us | 5.07 us | no lock in 9 us | not settled | no lock in 9 us | pending |
-| tap error (tap_err_ns, pll) | <= 2 ns | 72 ns | no RUN | codes 4-7 lost | no RUN | pending |
-| ZCD delay (delay_ns, zcd) | <= 4 ns | 2.92 ns | 3.15 ns | 3.47 ns | 2.48 ns | met (schematic; extracted once drawn) |
-| ZCD current (idd_ua, zcd) | <= 300 uA | 158 uA | 142 uA | 165 uA | 147 uA | met |
-| ZCD offset (offset_mv, zcd, 40 samples at tt) | +/-15 mV at 3 sigma | mean 0.93 mV, sigma 3.15 mV: -8.5 to +10.4 mV | | | | met (schematic mismatch) |
-| loop stability (pm_deg) | >= 45 deg | not run in CI (make step) | | | | pending |
+| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (100 mA held: C_OUT -0.35 mA, D 0.77) | not held before the trim (C_OUT -20 mA, D 0.67) | no power to VOUT from the presets | no power to VOUT from the presets | output_typ met; output pending |
+| efficiency (rectifier, schematic) | >= 80 % tt, >= 72 % | 86.5 % | 91.3 % (C_OUT discharging: not held) | -1 (no power to VOUT) | -1 | efficiency_typ met (and the 85 % stretch); efficiency pending |
+| control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.487 mA | - | - | - | met |
+| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 38 deg at 113 kHz | 51 deg at 43 kHz (before the trim) | no figure | no figure | pending |
+| lock time (lock_us, pll) | <= 10 us | LOCK 3.6 us, gear down at the corner's code 5.9 us | 5.2 / 6.4 us | 4.6 / 8.1 us | LOCK 3.6 us, then dropped; no gear drop | pending (runs with the 0.27 uA RUN pump; see below) |
+| tap error (tap_err_ns, pll) | <= 2 ns | not completed | | | | pending |
+| ZCD delay (delay_ns, zcd) | <= 4 ns | 2.46 ns | 2.74 ns | 2.95 ns | 2.09 ns | met (schematic; extracted once drawn) |
+| ZCD current (idd_ua, zcd) | <= 300 uA | 235 uA | 217 uA | 241 uA | 228 uA | met |
+| ZCD offset (offset_mv, zcd, 40 samples at tt) | +/-15 mV at 3 sigma | -9.6 to +11.8 mV (sigma 3.57 mV) | | | | met (schematic mismatch) |
 | regulation, model agreement | model | not built | | | | pending |
 | logic bench, reset, flow | logic | not built | | | | pending |
 
@@ -62,16 +63,14 @@ Other figures (schematic):
 
 | figure | value | run |
 |---|---|---|
-| loss split at ss_hot (mW) | gate 20.2, pins 16.4, control 0.70, switches and rest 94.6 (of 531 in, 399 out) | rectifier, ss_hot |
-| coil current, bridge lag at ss_hot | 0.68 A peak, bridge fundamental 70.7 deg behind the current, D = 0.78 | rectifier, ss_hot |
-| bridge R_on, N / P | 104 / 174 mOhm (tt), 136 / 219 mOhm (ss_hot) | bridge (signoff sim, each corner; signoff run skips it: no row uses it) |
-| gate charge per cycle, both legs | 0.666 nC (tt), 19.0 mW at 4.2 V | bridge (signoff sim) |
-| dead time (smallest) | 1.53 ns (tt), 1.26 ns (ff_cold) | bridge (signoff sim) |
-| replica tracking error (IN to GN fall vs IN to FB) | -0.03 to +0.11 ns over corners and VOUT 3.8-4.6 V | bench/blocks/driver.sp |
-| VCO range at tt | 4.08 to 17.1 MHz, preset 6.86 MHz; tap spacing error 0.11 ns | bench/blocks/pll_vco.sp |
-| OVP trips | 4.260 / 4.240 V (tt), sigma 6.4 mV (8 samples) | bench/blocks/ovp.sp |
-| PWM delay | 2.1-4.9 ns over corners (VERR 0.4-1.3 V) | bench/blocks/pwm.sp |
-| simulation cost (DR9) | about 6 CPU-minutes per simulated us for the whole receiver (rectifier 8.4 us and pll 9 us: 55-80 CPU-minutes each); the whole signoff run took 81 min on 8 cores (474 CPU-minutes), over the 30-minute aim | full signoff run, process CPU time |
+| loss split at tt (mW) | in 483, out 418; gate 22.6, pins 7.3, control 0.88, switches and rest 34.5 | rectifier, tt |
+| coil current, bridge lag at tt | 0.44 A peak, bridge fundamental 63.8 deg behind the current, D = 0.77, code 3 | rectifier, tt |
+| modulator gain, output conductance at tt | dI/dVERR -1.78 A/V, dI/dVOUT -0.82 A/V (runs 2 and 3 of the rectifier deck) | rectifier, tt |
+| hand-off at tt | LOCK and RUN 3.59 us after EN, code 2 -> 3 at 4.74 us, gear down 5.92 us; the coil current's crossing stepped -3.5 ns at RUN's entry; one ZC rise a period | `make presets CORNER=tt` (0.27 uA RUN pump) |
+| comparator blanking | no ZC edge at GNA's fall at any corner; one rise at GNA's rise or at the crossing | bench/blocks/zcd_blank.sp |
+| lock detector | lock after 8.8 / 12.0 / 12.2 / 6.0 cycles at zero error; near window 3.5 ns, 17 ns once locked; NOREF 519-665 ns | bench/blocks/lockdet.sp |
+| charge pump | RUN 1.07 / 1.04 uA (up / down) at tt, static error -0.06 ns alone; a missed REF edge pumps 31-40 ns | bench/blocks/pfdcp.sp |
+| simulation cost (DR9, DR15) | 265-275 CPU-seconds per simulated us (rectifier, tt and ss_cold); the presets runs (7.7-10 us) took 29-46 CPU-minutes | rectifier, make presets |
 
 ## Signal interface (ab_rx)
 
@@ -142,10 +141,14 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed is
     make rectifier                      # the whole receiver at tt: efficiency, VOUT, control current, losses
     make sim BENCH=pll CORNER=ss_cold   # one bench at one corner
     make test                           # what CI runs (.ci/run): pytest, then signoff run on signoff/*.toml
+    make presets CORNER=tt              # the rectifier bench's presets at a corner (lock, hand-off, state)
+    make trim CORNER=tt                 # a rectifier run, then VERR's preset moved to zero C_OUT's current
     make step | make ovp | make startup # runs outside CI; results in docs/outside_ci.md
+    signoff sim bench/blocks.toml BENCH --corner tt   # a block deck (bench/blocks/*.sp) while designing
 
-Files: `ip/` one block a file (hand-written SPICE, sizes explained beside each device); `bench/` the decks
-and the coil fixture (`fixture.spice`); `bench/blocks/` block decks used while designing; `tools/` the
+Files: `ip/` one block a file (hand-written SPICE, sizes explained beside each device); `bench/` the decks,
+the coil fixture (`fixture.spice`), the receiver with its control inputs (`receiver.spice`), the RUN-state
+presets (`run_state.spice`, and `rectifier_presets.spice`, generated by `tools/presets.py`); `bench/blocks/` block decks used while designing; `tools/` the
 measurements .meas cannot make (with tests in `tests/`); `signoff/` the configuration, the locked limits
 and the pending list; `docs/` failures, the review table and runs outside CI; `doc/design_review.rst` the
 cases of the second review.

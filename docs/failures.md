@@ -94,3 +94,9 @@ Each failure met while designing, with its cause and fix. Figures name the run (
   at the gear's drop.
 - Fix: RUN at 1 uA with R = 51 kOhm (the same I R^2 C1, so the same margins by hand, about 1.9x the
   crossover); the gear's drop now lowers the proportional gain 4x. Pump alone at tt: -0.22 ns.
+
+## Receiver decks: eight runs at once ran out of memory
+- Seen: four pll runs and four rectifier runs at once (schematic, 24 GB machine): the kernel killed the
+  pll run at ss_hot after 43 CPU-minutes; the others held 2.7-4.2 GB each and were growing.
+- Cause: the decks saved every node at every time point.
+- Fix: both decks `.save` only the vectors their measures, posts and the presets read.
