@@ -12,8 +12,9 @@ the whole receiver as hand-written transistor schematics with estimated wire loa
 review of the first cut (DR11-DR16): RUN enters at code 2 with the duty at its floor and steps one tap every
 8 periods toward PH; the comparator holds its decision while QNA is off; P0/P8 pass a copy of the tap
 mux's path; the charge pump steers its idle current into a node held at VCTRL and bounds what a missed REF
-edge can pump; the lock detector is a 59-device transistor circuit. At the typical corner it holds 100 mA at 4.197 V with 86.5 % efficiency (schematic);
-the 9 V corners, the phase margin, the lock time and the tap error are still open. Corners, mismatch and
+edge can pump; the lock detector is a 59-device transistor circuit. At the typical corner it holds 100 mA at 4.197 V with 86.5 % efficiency (schematic) and
+locks through the hand-off; the 9 V corners, the phase margin, ff_cold's lock and the tap error are still
+open. Corners, mismatch and
 ab_zcd's layout come next, then the real-number model and the test-mode logic. What is not built or not
 met is listed in `signoff/pending`.
 
@@ -51,7 +52,7 @@ the presets in `bench/rectifier_presets.spice`); CI runs the same benches at eve
 | efficiency (rectifier, schematic) | >= 80 % tt, >= 72 % | 86.5 % | 91.3 % (C_OUT discharging: not held) | -1 (no power to VOUT) | -1 | efficiency_typ met (and the 85 % stretch); efficiency pending |
 | control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.487 mA | - | - | - | met |
 | loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 38 deg at 113 kHz | 51 deg at 43 kHz (before the trim) | no figure | no figure | pending |
-| lock time (lock_us, pll) | <= 10 us | LOCK 3.6 us, gear down at the corner's code 5.9 us | 5.2 / 6.4 us | 4.6 / 8.1 us | LOCK 3.6 us, then dropped; no gear drop | pending (runs with the 0.27 uA RUN pump; see below) |
+| lock time (lock_us, pll) | <= 10 us | LOCK 3.50 us, gear down at code 3 5.78 us, edges within 1.3 ns from the step | LOCK 5.2 us, gear down 6.4 us (0.27 uA pump) | LOCK 4.6 us, gear down 8.1 us (0.27 uA pump) | no LOCK within 9.9 us | pending (the deck's first 7.7-10 us: make presets runs) |
 | tap error (tap_err_ns, pll) | <= 2 ns | not completed | | | | pending |
 | ZCD delay (delay_ns, zcd) | <= 4 ns | 2.46 ns | 2.74 ns | 2.95 ns | 2.09 ns | met (schematic; extracted once drawn) |
 | ZCD current (idd_ua, zcd) | <= 300 uA | 235 uA | 217 uA | 241 uA | 228 uA | met |
@@ -66,7 +67,7 @@ Other figures (schematic):
 | loss split at tt (mW) | in 483, out 418; gate 22.6, pins 7.3, control 0.88, switches and rest 34.5 | rectifier, tt |
 | coil current, bridge lag at tt | 0.44 A peak, bridge fundamental 63.8 deg behind the current, D = 0.77, code 3 | rectifier, tt |
 | modulator gain, output conductance at tt | dI/dVERR -1.78 A/V, dI/dVOUT -0.82 A/V (runs 2 and 3 of the rectifier deck) | rectifier, tt |
-| hand-off at tt | LOCK and RUN 3.59 us after EN, code 2 -> 3 at 4.74 us, gear down 5.92 us; the coil current's crossing stepped -3.5 ns at RUN's entry; one ZC rise a period | `make presets CORNER=tt` (0.27 uA RUN pump) |
+| hand-off at tt | LOCK and RUN 3.50 us after EN, code 2 -> 3 at 4.59 us, gear down 5.78 us, gate-edge error 1.3 ns falling to 0.5-0.7 ns; with the 0.27 uA pump the crossing stepped -3.5 ns at RUN's entry and the error drifted to 2.1 ns | the pll deck to tsweep at tt (make presets), 1 uA and 0.27 uA RUN pumps |
 | comparator blanking | no ZC edge at GNA's fall at any corner; one rise at GNA's rise or at the crossing | bench/blocks/zcd_blank.sp |
 | lock detector | lock after 8.8 / 12.0 / 12.2 / 6.0 cycles at zero error; near window 3.5 ns, 17 ns once locked; NOREF 519-665 ns | bench/blocks/lockdet.sp |
 | charge pump | RUN 1.07 / 1.04 uA (up / down) at tt, static error -0.06 ns alone; a missed REF edge pumps 31-40 ns | bench/blocks/pfdcp.sp |
