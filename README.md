@@ -48,10 +48,10 @@ the presets in `bench/rectifier_presets.spice`); CI runs the same benches at eve
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (100 mA held: C_OUT -0.35 mA, D 0.77) | not held before the trim (C_OUT -20 mA, D 0.67) | no power to VOUT from the presets | no power to VOUT from the presets | output_typ met; output pending |
-| efficiency (rectifier, schematic) | >= 80 % tt, >= 72 % | 86.5 % | 91.3 % (C_OUT discharging: not held) | -1 (no power to VOUT) | -1 | efficiency_typ met (and the 85 % stretch); efficiency pending |
+| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (100 mA held: C_OUT -0.35 mA, D 0.77) | 4.197 V (held: C_OUT -0.78 mA, D 0.56) | no power to VOUT from the presets | no power to VOUT from the presets | output_typ met; output pending |
+| efficiency (rectifier, schematic) | >= 80 % tt, >= 72 % | 86.5 % | 91.9 % | -1 (no power to VOUT) | -1 | efficiency_typ met (and the 85 % stretch); efficiency pending |
 | control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.487 mA | - | - | - | met |
-| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 38 deg at 113 kHz | 51 deg at 43 kHz (before the trim) | no figure | no figure | pending |
+| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 38 deg at 113 kHz | 43.5 deg at 318 kHz | no figure | no figure | pending |
 | lock time (lock_us, pll) | <= 10 us | LOCK 3.50 us, gear down at code 3 5.78 us, edges within 1.3 ns from the step | LOCK 5.2 us, gear down 6.4 us (0.27 uA pump) | LOCK 4.6 us, gear down 8.1 us (0.27 uA pump) | no LOCK within 9.9 us | pending (the deck's first 7.7-10 us: make presets runs) |
 | tap error (tap_err_ns, pll) | <= 2 ns | not completed | | | | pending |
 | ZCD delay (delay_ns, zcd) | <= 4 ns | 2.46 ns | 2.74 ns | 2.95 ns | 2.09 ns | met (schematic; extracted once drawn) |
