@@ -19,6 +19,6 @@ figure on transistors (schematic view) today; the figure itself is in the README
 | DR11 | the ACQUIRE-to-RUN hand-off steps the current's crossing while the pump drops | ab_timing's sequencer (RUN enters at code 2, one step every 8 periods toward PH, gear high until the code is at PH with LOCK at a tick; an OVP burst returns the same way); ab_ea's preset (VERR and C1 at 0.45 V, the floor duty, while RUN is low); `pll` prints entry_step_ns and lock_drops at every corner; `bench/blocks/timing.sp` and `bench/blocks/ea.sp` | built; run at tt (the pll deck to tsweep, 1 uA RUN pump): RUN at code 2 at 3.50 us, code 3 at 4.59 us, gear down at 5.78 us, no LOCK drop (crossing step -3.5 ns with the 0.27 uA pump); at ff_cold LOCK dropped once and the code register stepped erratically (open, listed under lock_time and ph-stepping) |
 | DR12 | the blanking hold makes REF follow the bridge's own edge | ab_zcd holds its decision through the blank (`bench/blocks/zcd_blank.sp`: no ZC edge at the blank at any corner); ab_pfdcp's pump timer (a missed REF edge pumps 31-39 ns); `pll` and `rectifier` print ZC rises per period | built and run: no ZC edge at the blank at any corner (block deck); one ZC rise a period in the rectifier at tt and ss_cold and in the presets run at tt; the pll cases with the bridge pushed late and early are not run yet (listed) |
 | DR13 | lock window inside the loop's settling; 0.53 ns uncancelled in the feedback path | P0/P8 through a copy of the tap mux's path (ab_timing); a pump with its idle branch held at VCTRL and a faster integral path (ab_pfdcp); a 50-device lock detector with a 3.4 ns near window (ab_lockdet); `pll` prints static_err_ns and lock_us at every corner | built; static error in the loop: the gate edges drifted past 2 ns after the gear's drop with the 0.27 uA RUN pump, which led to the 1 uA pump (docs/failures.md); with the 1 uA pump the error at tt falls to 0.5-0.7 ns within 3 us of the gear's drop; static_err_ns at every corner not yet run (lock_time, tap_error pending) |
-| DR14 | neither deck reaches the state its rows judge | `rectifier` starts in RUN from presets (`bench/rectifier_presets.spice`, made by tools/presets.py through make presets and make trim) and keeps the vout_held guard; `pll` measures lock from EN through the hand-off, then steps the codes 0-7 with VREF raised | covered at tt: the rectifier from its presets holds 100 mA (C_OUT -0.35 mA) at 4.197 V; ss_cold trimmed, the 9 V corners' presets are not settled states (output pending); the pll deck's sweep has not completed a run yet |
+| DR14 | neither deck reaches the state its rows judge | `rectifier` starts in RUN from presets (`bench/rectifier_presets.spice`, made by tools/presets.py through make presets and make trim) and keeps the vout_held guard; `pll` measures lock from EN through the hand-off, then steps the codes 0-7 with VREF raised | covered at tt: the rectifier from its presets holds 100 mA (C_OUT -0.35 mA) at 4.197 V; ss_cold holds 100 mA (C_OUT -0.78 mA) after its VERR preset was set from two runs, the 9 V corners' presets are not settled states (output pending); the pll deck's sweep has not completed a run yet |
 | DR15 | the simulation cost would push CI past its time limit | the lock detector cut from 480 to about 50 devices, the twelve tap dummies replaced by their capacitance; trtol and step compared (docs/failures.md); each deck prints cpu_s_per_us; .ci/run prints its CPU-minutes and wall time | partly: the lock detector 480 -> 59 devices, but the sequencer and the tap-path copies added about 300; the whole receiver costs 240-275 CPU-seconds per simulated us, and CI is over its 200 CPU-minute budget (listed, ci-budget) |
-| DR16 | the regulation loop's phase margin has no affordable run | `rectifier` breaks the loop at VERR: runs 2 and 3 (VERR and VOUT perturbed) give dI/dVERR and dI/dVOUT, the AC run of a second ab_ea gives the EA's response with its divider; pm_deg and crossover_khz from their product with the output network, at every corner | built: tt 38 deg at 113 kHz (under 45; pending), ss_cold 51 deg at 43 kHz before the trim; make step, the transient check, not run |
+| DR16 | the regulation loop's phase margin has no affordable run | `rectifier` breaks the loop at VERR: runs 2 and 3 (VERR and VOUT perturbed) give dI/dVERR and dI/dVOUT, the AC run of a second ab_ea gives the EA's response with its divider; pm_deg and crossover_khz from their product with the output network, at every corner | built: tt 38 deg at 113 kHz, ss_cold 43.5 deg at 318 kHz (both under 45; pending); the modulator gains from the short runs look high and are not cross-checked; make step, the transient check, not run |
