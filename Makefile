@@ -4,7 +4,8 @@
 #   make test                      what CI runs: pytest, then signoff run on each configuration in signoff/
 #   make step | make startup | make ovp   runs outside CI, recorded in docs/outside_ci.md (the load step;
 #                                  start-up from an empty C_OUT; the OVP run of DR3)
-#   make presets CORNER=tt         the rectifier bench's presets at a corner: the pll deck to tsweep, then
+#   make presets CORNER=tt [SETTLE=24]  the rectifier bench's presets at a corner: the pll deck to tsweep (and
+#                                  SETTLE more periods in RUN at the corner's code, VREF and PH held), then
 #                                  tools/presets.py writes that corner's column of bench/rectifier_presets.spice
 #   make trim CORNER=tt            a rectifier run at a corner, then VERR's preset moved so that C_OUT's mean
 #                                  current is zero
@@ -13,6 +14,7 @@ CONFIG := signoff/alert_bridge.toml
 BENCH ?= rectifier
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+SETTLE ?= 0
 
 .PHONY: rectifier sim test pytest signoff step startup ovp presets trim clean
 
@@ -49,8 +51,11 @@ ovp:
 	for corner in ss_hot ff_cold; do signoff sim bench/outside_ci.toml ovp --corner $$corner; done
 
 presets:
-	sed -e 's/ snap=0$$/ snap=1/' -e 's/ tend={tup+64\*tper}$$/ tend={tsweep}/' bench/pll.sp > bench/presets_run.sp
-	grep -q ' snap=1$$' bench/presets_run.sp && grep -q ' tend={tsweep}$$' bench/presets_run.sp
+	sed -e 's/ snap=0$$/ snap=1/' -e 's/ tend={tup+64\*tper}$$/ tend={tsweep+$(SETTLE)*tper}/' \
+	  -e 's/^.param tvref={tsweep} /.param tvref=1 /' -e 's/ code1=0 code2=7 tph1={tsweep} tph2={tup}$$/ code1={code} code2={code} tph1=1 tph2=1/' \
+	  bench/pll.sp > bench/presets_run.sp
+	grep -q ' snap=1$$' bench/presets_run.sp && grep -q ' tend={tsweep+$(SETTLE)\*tper}$$' bench/presets_run.sp
+	grep -q '^.param tvref=1 ' bench/presets_run.sp && grep -q ' tph1=1 tph2=1$$' bench/presets_run.sp
 	signoff sim bench/presets.toml snap --corner $(CORNER) --out build/presets/snap_$(CORNER)
 	python3 tools/presets.py build/presets/snap_$(CORNER)/spec/snap/$(CORNER) $(CORNER) --source "make presets CORNER=$(CORNER)"
 

@@ -100,3 +100,16 @@ Each failure met while designing, with its cause and fix. Figures name the run (
   pll run at ss_hot after 43 CPU-minutes; the others held 2.7-4.2 GB each and were growing.
 - Cause: the decks saved every node at every time point.
 - Fix: both decks `.save` only the vectors their measures, posts and the presets read.
+
+## Receiver decks: trtol = 7 with a 1 ns maximum step, measured again (DR15)
+- Run: the pll deck's first 1.5 us at tt (schematic, ACQUIRE, the 59-device lock detector), four copies that
+  differ only in trtol and the maximum step; edges of ZC, REF and FB compared with the 0.25 ns run at their
+  VDD/2 crossings (both low sides are on in ACQUIRE, so the coil current and ZC do not depend on the loop).
+- Figures: trtol 20, 0.25 ns: 217 CPU-s (145 s/us), the reference. trtol 7, 1 ns: 373 s (249 s/us), ZC up
+  to 230 ps and REF up to 207 ps away. trtol 10, 0.5 ns: 284 s, ZC up to 422 ps away. trtol 20, 0.5 ns:
+  181 s (121 s/us), ZC up to 216 ps and REF up to 407 ps away. FB's edges differ by up to 16 ns in every
+  copy: the acquisition's path itself moves with the step.
+- Cause: as before, the tighter truncation bound shortens every step around the ring's and the flops'
+  edges, and a longer maximum step leaves the comparator's slow input inaccurate.
+- Result: no setting meets 50 ps against the 0.25 ns run at a lower cost; the decks keep trtol 20 with
+  0.25 ns. The cost has to come from fewer devices and less simulated time.
