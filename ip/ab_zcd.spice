@@ -33,7 +33,8 @@
 *     the decision is high). The held-while-high term covers the latch's closing and opening, so
 *     neither makes a glitch. Deglitch: ZC, once high, stays high >= 14 ns.
 *
-* Simulated (schematic, corners tt / ss_cold / ss_hot / ff_cold):
+* Simulated (schematic with the first cut's estimated wire loads, corners tt / ss_cold / ss_hot /
+* ff_cold):
 *   bench/zcd.sp (sign-off bench zcd): delay 2.46 / 2.74 / 2.95 / 2.09 ns at 5 mV overdrive;
 *     supply 235 / 217 / 241 / 228 uA (GNA held high, so the follower's 20 uA included);
 *     hysteresis 9.0 / 7.6 / 10.7 / 7.5 mV; offset 1.6 / 3.2 / 2.6 / 0.9 mV. 40 mismatch samples
@@ -49,11 +50,23 @@
 * Not simulated: mismatch at other corners or in the blank deck; GNA low for under 10 ns (BLANK
 *   then may not assert: the comparator is not forced, the latch still holds); GNA edges slower
 *   than 1.9 ns (10-90%); VOUT other than 4.2 V (the follower trips at GNA 1.96-2.01 V, DC
-*   sweep at the four corners: about 0.5 V of margin at VOUT = 2.5 V);
-*   extracted parasitics.
+*   sweep at the four corners: about 0.5 V of margin at VOUT = 2.5 V).
+* Extracted (layout/ab_zcd.tcl, Magic extraction with wiring capacitance, same corners):
+*   bench/zcd.sp: delay 3.28 / 3.54 / 3.91 / 2.81 ns; supply 240 / 229 / 257 / 223 uA; hysteresis
+*   9.4 / 8.4 / 11.2 / 7.7 mV; offset 1.5 / 3.3 / 2.9 / 0.8 mV. 40 mismatch samples at tt:
+*   sigma(offset) 4.28 mV, mean +/- 3 sigma -10.8 to +14.8 mV; delay 3.04 to 3.53 ns.
+*   The wiring (349 fF in all) costs about 1.1 ns of delay at tt (2.12 ns with the extracted
+*   netlist's wiring capacitors taken out); each of OUT1 (10 fF), X with Y (22 + 27 fF) and the
+*   logic path SETB, C, ZCB, ZC (19 fF) takes 0.35-0.45 ns of it.
+*   bench/blocks/zcd_blank.sp: the same edge counts as the schematic in every case at every corner
+*   (none in a, b, b2, f; one rise in c1, c2, d); the latch closes 0.34 / 0.25 / 0.31 / 0.33 ns
+*   before the comparator moves in (f); one ZC rise in (d) 17.3 / 19.7 / 19.4 / 15.0 ns after
+*   GNA's 2.1 V point (LD's wiring, about 20 fF beside C_LD, slows its 2.5 uA ramp); ZC high
+*   20.9 / 25.6 / 24.3 / 17.5 ns in (e).
 * Budget: delay <= 3 ns at 5 mV overdrive (limit 4 ns), supply current <= 250 uA (limit 300 uA),
 * sigma(offset) <= 4 mV (limit 15 mV at 3 sigma). No offset trim in this cut.
-* Wire loads below are estimates (Cwire_*), to be replaced by extraction once drawn.
+* Drawn by layout/ab_zcd.tcl; where a device is drawn as fingers the comment says so, and the
+* electrical size here is the sum (LVS merges the fingers).
 
 .subckt ab_zcd SW PGND GNA EN IB VDD VSS ZC
 
@@ -74,8 +87,10 @@ xmpoff PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * ---------------- sense path (thick oxide, sees SW up to 5.5 V) ----------------
 * MS: sense switch gated by QNA's gate; W=10 L=0.5, about 0.2 kOhm at Vgs = 4.2 V
+* (drawn: two W=5 fingers, one strip with MC, SW at the ends)
 xms SW GNA SN PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * MC: clamp gated by VDD; INP can't exceed VDD - Vt(thick); W=10, about 0.6 kOhm near 0 V
+* (drawn: two W=5 fingers sharing INP in the middle of that strip)
 xmc SN VDD INP PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * blank: INP to PGND while BLANK is high (a defined input whatever SW does); minimum size, off
 * while sensing
@@ -87,6 +102,7 @@ xmib INP BLANK PGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * of margin in zcd_blank's case f). SVB = nand(F, EN) rises when GNA falls through about
 * 2.0 V (1.96-2.01 V over the corners, DC), above QNA's threshold, so before SW moves
 xmf VDD GNA F VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* (drawn: two W=4 fingers)
 xmfs F NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnsv F EN VSS VSS VDD VDD SVB sky130_fd_sc_hd__nand2_1
 * LD, the latch enable: a 2.5 uA PMOS source (1/4 unit) charges C_LD while GNA is high, so the
@@ -102,17 +118,21 @@ xmbp BLANK LD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42
 xmbn BLANK LD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------- comparator stage 1: PMOS pair, input CM near 0 V ----------------
-* tail 100 uA (10 units): the 5 mV-overdrive delay at ss_hot (8 units gave 3.56 ns)
+* tail 100 uA (10 units): the 5 mV-overdrive delay at ss_hot (8 units gave 3.56 ns); drawn as ten
+* W=4 fingers beside xmp0, with a dummy at each end
 xmpt TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair: separate instances (independent mismatch); W=40 L=0.5 (20 um2 each, sigma(Vt)
-* about 1.3 mV with the kit's 5.9 mV um) and weak inversion for a high gm/Id
+* about 1.3 mV with the kit's 5.9 mV um) and weak inversion for a high gm/Id. Drawn as 8 + 8
+* fingers of W=5 on one diffusion, drain-sharing pairs AB BA BA AB (common centroid), dummies at
+* the ends
 xm1 X INP TAIL VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm2 Y PGND TAIL VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * loads: diodes M3/M6 with cross-coupled M4/M5 at 0.5x: gain boost 1/(1-0.5) at X/Y with no
 * latch (hysteresis comes from the output feedback below, not from the loads). Strong inversion
 * (low gm/Id) so that their mismatch refers to the input reduced by gm(load)/gm(pair) ~ 0.3;
 * L=0.5 as the compromise between their mismatch and C(X,Y). 0.5x rather than 0.6x: higher X/Y
-* levels give stage 2 more current (ss_hot delay 3.15 -> 2.95 ns)
+* levels give stage 2 more current (ss_hot delay 3.15 -> 2.95 ns). Drawn as W=0.75 fingers on one
+* diffusion (M3, M6: 4 each; M4, M5: 2 each) in the mirror-symmetric order M3 M6 M4 M5 M6 M3
 xm3 X X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm4 X Y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xm5 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -159,36 +179,11 @@ xiz ZCB VSS VSS VDD VDD ZC sky130_fd_sc_hd__inv_2
 * minimum-high timer: while ZC is high (ZCB low) ZD charges at 5 uA (half a PMOS unit) into
 * C_D; ZC low discharges it at once. 5 uA into 0.15 pF reaches KEEP's nand3 trip (~0.8 V):
 * ZC high 20.0-27.0 ns over the corners (zcd_blank, case e).
+* (drawn: two W=1 fingers beside xmld)
 xmds1 ZS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmds2 ZD ZCB ZS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdn ZD ZCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * C_D: MIM 8.5 x 8.5 um, about 0.15 pF
 xcd ZD VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-
-* ---------------- wire loads ----------------
-* wire load (est.)
-Cwire_INP INP VSS 10f
-* wire load (est.)
-Cwire_SN SN VSS 5f
-* wire load (est.)
-Cwire_TAIL TAIL VSS 5f
-* wire load (est.)
-Cwire_X X VSS 5f
-* wire load (est.)
-Cwire_Y Y VSS 5f
-* wire load (est.)
-Cwire_OUT1 OUT1 VSS 5f
-* wire load (est.)
-Cwire_ZC ZC VSS 20f
-* wire load (est.)
-Cwire_PB PB VSS 10f
-* wire load (est.)
-Cwire_NB NB VSS 5f
-* wire load (est.)
-Cwire_F F VSS 5f
-* wire load (est.)
-Cwire_LD LD VSS 5f
-* wire load (est.)
-Cwire_BLANK BLANK VSS 5f
 
 .ends ab_zcd

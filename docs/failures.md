@@ -113,3 +113,73 @@ Each failure met while designing, with its cause and fix. Figures name the run (
   edges, and a longer maximum step leaves the comparator's slow input inaccurate.
 - Result: no setting meets 50 ps against the 0.25 ns run at a lower cost; the decks keep trtol 20 with
   0.25 ns. The cost has to come from fewer devices and less simulated time.
+
+## ab_ovp: trip error over its budget (mismatch, ff_cold)
+- Seen: the first cut (divider of unequal w=1.41 strips, pair W=20 L=2, 200 kOhm loads of w=0.35 poly,
+  stage 2 at W=4 L=1 with a W=2 L=1 PMOS mirror): sigma 6.4 mV on VOUT over 8 samples at tt, and a
+  -4.6 mV shift at ff_cold, against +/-20 mV at mean +/- 3 sigma over the corners. On the stimulus of
+  `bench/mm_ovp.sp` (10 fixed-seed samples, tt, schematic) it gives mean -0.8 mV, sigma 6.7 mV (mean
+  +/- 3 sigma -21.0 to +19.3 mV); on that of `bench/blocks/ovp.sp` it trips at 4.2546 / 4.2348 V at
+  ff_cold (-5.4 / -5.2 mV).
+- Cause: the comparator, not the divider. The tap's share of VOUT moved only -61 ppm (0.26 mV on VOUT)
+  from tt to ff_cold; the pair's offset (x3.55 on VOUT through the 20/71 divider) and stage 2's offset,
+  divided by stage 1's gain of ~14, set both the spread and the corner shift.
+- Fix: 71 equal res_high_po_2p85 units (the ratio counted, 20/71), pair W=32 L=8, loads 240 kOhm of
+  w=0.69 poly (gain ~17), stage 2 at L=4 with an lvt PMOS mirror. Same benches, schematic: nominal trip
+  error +0.5 to +2.0 mV over the four corners; 10 samples a corner, sigma 2.3 to 3.1 mV
+  (the most at ff_cold), mean +/- 3 sigma -6.7 to +12.4 mV at worst (ff_cold, falling trip).
+  Current 22.9-26.7 uA near the trip, at most 29.8 uA at VOUT = 5.5 V.
+
+## Benches: mismatch deck of the VCO over a CPU-minute a sample
+- Seen: `bench/mm_vco.sp` as first written (four 2.2 us runs to search VCTRL by secant) took 149
+  CPU-s for one sample at tt.
+- Cause: 8.8 us of ring simulated for one figure; the period settles within 0.01 ns by P0's second
+  rising edge.
+- Fix: one 0.75 us run at 0.72 V for the frequency, one 1.2 us run at VCTRL moved by tt's Kvco
+  (17 MHz/V), figures from the fourth to sixth edges: 29 CPU-s a sample, 6.774-6.791 MHz over the
+  10 samples.
+
+## ab_zcd layout: first drawn cut too slow
+- Seen: `signoff run signoff/ab_zcd.toml` (extracted layout, first cut): zcd delay 4.73 to 6.37 ns over the
+  four corners (limit 4 ns, 6.37 ns at ss_hot); 596 fF of wiring in all.
+- Cause: one channel track per net and side, every net joined by a metal2 column right of all the devices:
+  tracks ran the block's whole width (X 63, Y 65, OUT1 33 fF; EN-D9 and ZCB-ZD coupling 15 and 13 fF); the logic
+  row sat at the far end, so OUT1, D9 and the logic path's nets crossed the whole block.
+- Fix: tracks packed by extent (nets that do not overlap share a row), each column at the free place nearest
+  its net's middle, X/Y and OUT1/D9 kept a row apart, the stage-2 PMOS mirror in an n-well island of the NMOS
+  row, the logic row beside stage 2 and raised to the channel, supply stripes joined to the rings' metal1 bars
+  instead of the channel. Same run: 2.81 to 3.91 ns (3.91 ns at ss_hot), 349 fF of wiring.
+
+## ab_zcd layout: implant spacing at the logic row
+- Seen: `signoff run signoff/ab_zcd.toml`: KLayout psdm.1 (0.38 um) between the kit cells' p-implant and the
+  VSS ring's, which Magic's rules did not report.
+- Cause: the kit cells' top edge 0.065 um from the ring's p-implant.
+- Fix: the logic row between two rings, 1.6 and 1.7 um from them; both decks clean.
+
+## ab_vco: tap spacing error under mismatch
+- Seen: `bench/mm_vco.sp`, 10 fixed-seed samples at tt (schematic, 6.774-6.791 MHz): worst
+  adjacent-tap spacing error 0.67 to 1.37 ns (mean 1.02, sigma 0.22 ns) against 0.4 ns; 0.13 ns
+  without mismatch. The errors repeat period after period (within 0.03 ns from P0's fourth edge
+  on): each stage's own delay.
+- Cause, from trial copies of ab_vco on the same deck and seeds (tt, schematic):
+  - the starving sources drawn with m= carry one draw of a single finger's mismatch (an m=4 nfet
+    w=1 l=2 spreads 6.1 % in current, a single w=4 l=2 device 2.0 %); as single devices of the same
+    total width the spacing error is still 0.55-1.50 ns, so they are not what sets it;
+  - the stages' minimum-length switch and latch devices at four times the area (W and L doubled):
+    0.34-0.61 ns (mean 0.46, 6.79-6.82 MHz);
+  - the tap buffers at four times the area alone: 0.52-1.14 ns;
+  - both: 0.32-0.64 ns (5.6-6.3 MHz); switches and latches at nine times the area with the tap buffers
+    at four: 0.30-0.54 ns (5.2-5.7 MHz). These two ran below 6.78 MHz because the deck's one-step
+    VCTRL correction assumes ab_vco's own Kvco (not rerun at 6.78 MHz; the errors scale about with T).
+- Fix: not made. The ring's switch and latch devices need several times their area (and the node
+  capacitance retuned to keep f0 in range), the tap buffers more area too; still open.
+
+## ab_zcd layout: latch closing late after extraction
+- Seen: `bench/blocks/zcd_blank.sp` on the extracted layout (a configuration with ab_zcd's layout key, outside
+  CI): in case f one ZC rise at every corner, the latch closing 0.39 to 0.78 ns after the comparator moved
+  (margin_f_ns -0.44 / -0.78 / -0.39 / -0.52 ns at tt / ss_cold / ss_hot / ff_cold; schematic +0.48 to +0.53 ns).
+- Cause: F, the follower's output that its 20 uA sink pulls down when GNA falls, carried 20 fF of wiring: the
+  follower sat at the start of the NMOS row and the nand it drives at the end of the logic row.
+- Fix: the follower, its sink (two fingers sharing one F region) and the latch-enable switch beside the nand,
+  the timer and blank PMOS in an island next to them and the MIMs above them (F 4.8 fF). Same deck: no ZC edge
+  in f, margin_f_ns 0.34 / 0.25 / 0.31 / 0.33 ns.
