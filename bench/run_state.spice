@@ -9,12 +9,13 @@
 * plate; the deck raises vrefv with VOUT, so X at VREF follows)
 .ic v(xrx.VERR)={p_verr+dverr+dvout/3.5} v(xrx.xea.C1T)={p_verr+dverr+dvout/3.5} v(xrx.xea.X)={vrefv}
 * state presets that follow from the code rather than from a run: RUN latched, the code register at the
-* corner's code, the gear released (SETTLED high); kit flops are preset on their slave latch's node
+* corner's code, the gear released, the 8-period counter cleared and the code marked equal to PH; ab_timing's
+* flops are preset on their slave latch's node
 .ic v(xrx.RUN)={vdd} v(xrx.xtim.RUNQB)=0
 .ic v(VOUTB)={4.2+dvout} v(VCOUT)={4.2+dvout} v(VOUT)={4.2+dvout} v(VDRV)={4.2+dvout}
-.ic v(xrx.xtim.xc0.a_1283_21#)={vdd*(1-bit0(code))} v(xrx.xtim.xc2.a_1283_21#)={vdd*(1-bit2(code))} v(xrx.xtim.xc3.a_1283_21#)={vdd}
-.ic v(xrx.xtim.xc1.a_1786_47#)={vdd*(1-bit1(code))} v(xrx.xtim.xc1.a_1028_413#)={vdd*bit1(code)}
-.ic v(xrx.xtim.xsf.a_1283_21#)=0
+.ic v(xrx.xtim.c0X)={vdd*(1-bit0(code))} v(xrx.xtim.c1X)={vdd*(1-bit1(code))} v(xrx.xtim.c2X)={vdd*(1-bit2(code))} v(xrx.xtim.c3X)={vdd}
+.ic v(xrx.xtim.gX)={vdd} v(xrx.xtim.j0X)={vdd} v(xrx.xtim.j1X)={vdd} v(xrx.xtim.j2X)={vdd} v(xrx.xtim.j3X)={vdd}
+.ic v(xrx.xtim.ELX)=0 v(xrx.xtim.GLX)={vdd}
 * the lock detector locked (its integrator and Schmitt trigger high, NOREF's timer empty); the PFD's flops
 * idle (UP and DN low)
 .ic v(xrx.xpll.xld.vint)={vdd} v(xrx.xpll.xld.vsch)={vdd} v(xrx.xpll.xld.lockb)=0 v(xrx.xpll.xld.vr)=0

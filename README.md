@@ -8,15 +8,19 @@ that the coil sees, so the receiver regulates without a post-regulator. The gate
 a replica in the PLL's feedback (ab_drvrep), so edges stay on their tap across corners.
 
 The bridge and drivers are g5v0d10v5 devices on VOUT; the control runs on a 1.8 V rail. This release is
-the whole receiver as hand-written transistor schematics with estimated wire loads, with the repairs of the
-review of the first cut (DR11-DR16): RUN enters at code 2 with the duty at its floor and steps one tap every
-8 periods toward PH; the comparator holds its decision while QNA is off; P0/P8 pass a copy of the tap
-mux's path; the charge pump steers its idle current into a node held at VCTRL and bounds what a missed REF
-edge can pump; the lock detector is a 59-device transistor circuit. At the typical corner it holds 100 mA at 4.197 V with 86.5 % efficiency (schematic) and
-locks through the hand-off; the 9 V corners, the phase margin, ff_cold's lock and the tap error are still
-open. Corners, mismatch and
-ab_zcd's layout come next, then the real-number model and the test-mode logic. What is not built or not
-met is listed in `signoff/pending`.
+the whole receiver as hand-written transistor schematics with estimated wire loads, except the zero-crossing
+comparator ab_zcd, which is drawn (a Magic script), extracted and simulated as its layout in every deck. It
+carries the repairs of the review of the first cut (DR11-DR16): RUN enters at code 2 with the duty at its
+floor and steps one tap every 8 periods toward PH; the comparator holds its decision while QNA is off; P0/P8
+pass a copy of the tap mux's path; the charge pump steers its idle current into a node held at VCTRL and
+bounds what a missed REF edge can pump; the lock detector is a 59-device transistor circuit; ab_timing's
+state logic is hand-written transistors (492 devices, 818 as kit cells). At the typical corner it holds
+100 mA at 4.197 V with 86.3 % efficiency (schematic, ab_zcd extracted) and locks through the hand-off in
+5.8 us; ss_cold holds 100 mA at 91.9 % (schematic); ss_hot delivers 100 mA at 76-78 % but its output is not
+yet held in a run; ff_cold does not lock (the PFD's flops miss clock edges there), the phase
+margin is under 45 deg and the code sweep of the tap error has not completed. The OVP trip holds +/-20 mV
+over mismatch and corners; the VCO's tap spacing does not hold under mismatch. Next come the real-number
+model and the test-mode logic. What is not built or not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -41,22 +45,27 @@ met is listed in `signoff/pending`.
 
 ## Results
 
-Figures from the schematic view (transistors with estimated wire loads, no mismatch unless said). Runs:
+Figures from the schematic view (transistors with estimated wire loads, no mismatch unless said), with
+ab_zcd as its extracted layout wherever a row says "ab_zcd extracted" (every receiver deck simulates it since
+it was drawn; figures of earlier runs, with ab_zcd's schematic, say "schematic" alone). Runs:
 `signoff sim signoff/alert_bridge.toml BENCH --corner CORNER` of this release's decks (the rectifier from
 the presets in `bench/rectifier_presets.spice`); CI runs the same benches at every corner with
 `signoff run signoff/alert_bridge.toml`. Rows not met are in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (100 mA held: C_OUT -0.35 mA, D 0.77) | 4.197 V (held: C_OUT -0.78 mA, D 0.56) | no power to VOUT from the presets | no power to VOUT from the presets | output_typ met; output pending |
-| efficiency (rectifier, schematic) | >= 80 % tt, >= 72 % | 86.5 % | 91.9 % | -1 (no power to VOUT) | -1 | efficiency_typ met (and the 85 % stretch); efficiency pending |
-| control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.487 mA | - | - | - | met |
-| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 38 deg at 113 kHz | 43.5 deg at 318 kHz | no figure | no figure | pending |
-| lock time (lock_us, pll) | <= 10 us | LOCK 3.50 us, gear down at code 3 5.78 us, edges within 1.3 ns from the step | LOCK 5.2 us, gear down 6.4 us (0.27 uA pump) | LOCK 4.6 us, gear down 8.1 us (0.27 uA pump) | no LOCK within 9.9 us | pending (the deck's first 7.7-10 us: make presets runs) |
+| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (100 mA held: C_OUT -0.67 mA, D 0.75; schematic, ab_zcd extracted, run 1 from the trimmed presets) | 4.197 V (held: C_OUT -0.78 mA, D 0.56; schematic) | 4.196-4.199 V, 100 mA, C_OUT -4.3 to -10.6 mA: not held (run 1 with VERR 25-70 mV above the last trim; schematic, ab_zcd extracted); VERR's preset since set by extrapolation to zero, not run | no presets from a locked run | output_typ met; output pending |
+| efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.3 % (schematic, ab_zcd extracted; 85.8 % from the presets before the last trim) | 91.9 % (schematic) | 75.6 % at C_OUT -4.3 mA (schematic, ab_zcd extracted); 78.1 % at +6.4 mA (schematic) | no figure | efficiency_typ met (and the 85 % stretch); efficiency pending |
+| control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.500 mA (schematic, ab_zcd extracted) | - | - | - | met |
+| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 42.6 deg at 88 kHz (schematic, ab_zcd extracted, presets before the last trim) | 43.5 deg at 318 kHz (schematic) | no figure | no figure | pending |
+| lock time (lock_us, pll) | <= 10 us | 5.76 us (static error 0.47 ns, no LOCK drop; the pll deck to tsweep + 16 periods, schematic, ab_zcd extracted) | LOCK 5.2 us, gear down 6.4 us (0.27 uA pump) | LOCK 4.5 us, code 4 at 6.8 us, gear down 8.0 us, gate edges 1.5-1.8 ns late at 12-13.4 us (1 uA pump, make presets SETTLE=24, schematic) | no LOCK within 9.9 us: the PFD's kit flops miss REF edges (docs/failures.md) | pending (the deck's first 7.7-10 us: make presets runs) |
 | tap error (tap_err_ns, pll) | <= 2 ns | not completed | | | | pending |
-| ZCD delay (delay_ns, zcd) | <= 4 ns | 2.46 ns | 2.74 ns | 2.95 ns | 2.09 ns | met (schematic; extracted once drawn) |
-| ZCD current (idd_ua, zcd) | <= 300 uA | 235 uA | 217 uA | 241 uA | 228 uA | met |
-| ZCD offset (offset_mv, zcd, 40 samples at tt) | +/-15 mV at 3 sigma | -9.6 to +11.8 mV (sigma 3.57 mV) | | | | met (schematic mismatch) |
+| ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.26 ns | 3.54 ns | 3.91 ns | 2.81 ns | met (extracted layout) |
+| ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 257 uA | 223 uA | met (extracted layout) |
+| ZCD offset (offset_mv, zcd, 40 samples at tt) | +/-15 mV at 3 sigma | -10.8 to +14.8 mV (sigma 4.28 mV) | | | | met, with 0.15 mV to spare (extracted layout; the schematic gave sigma 3.57 mV) |
+| OVP trip error (mm_ovp; the project's rows ovp_trip_error_up/_dn, ovp_trip_corner_up/_dn) | +/-20 mV on VOUT | mean +/- 3 sigma -5.7 to +8.1 mV up, -6.1 to +7.9 mV down (10 samples); nominal +1.1 / +0.8 mV | +0.5 / +0.1 mV | +0.9 / +0.7 mV | +2.0 / +1.7 mV | met (schematic) |
+| VCO tap spacing under mismatch (mm_vco; vco_tap_spacing_mm) | <= 0.4 ns, every sample | 0.67 to 1.37 ns (10 samples; 0.13 ns without mismatch) | | | | pending |
+| driver replica tracking under mismatch (mm_drvrep; replica_tracking_mm) | +/-0.8 ns, every sample | +0.010 to +0.067 ns (10 samples) | | | | met (schematic) |
 | regulation, model agreement | model | not built | | | | pending |
 | logic bench, reset, flow | logic | not built | | | | pending |
 
@@ -64,14 +73,14 @@ Other figures (schematic):
 
 | figure | value | run |
 |---|---|---|
-| loss split at tt (mW) | in 483, out 418; gate 22.6, pins 7.3, control 0.88, switches and rest 34.5 | rectifier, tt |
-| coil current, bridge lag at tt | 0.44 A peak, bridge fundamental 63.8 deg behind the current, D = 0.77, code 3 | rectifier, tt |
+| loss split at tt (mW) | in 483, out 417; gate 22.5, pins 7.5, control 0.91, switches and rest 35.5 | rectifier run 1, tt, schematic with ab_zcd extracted, trimmed presets |
+| coil current, bridge lag at tt | 0.45 A peak, bridge fundamental 64.9 deg behind the current, D = 0.75, code 3 | rectifier, tt, ab_zcd extracted |
 | modulator gain, output conductance at tt | dI/dVERR -1.78 A/V, dI/dVOUT -0.82 A/V (runs 2 and 3 of the rectifier deck) | rectifier, tt |
 | hand-off at tt | LOCK and RUN 3.50 us after EN, code 2 -> 3 at 4.59 us, gear down 5.78 us, gate-edge error 1.3 ns falling to 0.5-0.7 ns; with the 0.27 uA pump the crossing stepped -3.5 ns at RUN's entry and the error drifted to 2.1 ns | the pll deck to tsweep at tt (make presets), 1 uA and 0.27 uA RUN pumps |
 | comparator blanking | no ZC edge at GNA's fall at any corner; one rise at GNA's rise or at the crossing | bench/blocks/zcd_blank.sp |
 | lock detector | lock after 8.8 / 12.0 / 12.2 / 6.0 cycles at zero error; near window 3.5 ns, 17 ns once locked; NOREF 519-665 ns | bench/blocks/lockdet.sp |
 | charge pump | RUN 1.07 / 1.04 uA (up / down) at tt, static error -0.06 ns alone; a missed REF edge pumps 31-40 ns | bench/blocks/pfdcp.sp |
-| simulation cost (DR9, DR15) | 265-275 CPU-seconds per simulated us (rectifier, tt and ss_cold); the presets runs (7.7-10 us) took 29-46 CPU-minutes | rectifier, make presets |
+| simulation cost (DR9, DR15) | 178-199 CPU-seconds per simulated us with ab_timing at 492 transistors (818 as kit cells) and seven runs at once (pll to tsweep and rectifier, tt); 265-275 before | rectifier and pll, tt |
 
 ## Signal interface (ab_rx)
 
@@ -129,16 +138,36 @@ loop above the peak of P(D), where a longer pulse delivers less power.
 | bridge | QN 18 mm, QP 33 mm, L = 0.5 um (g5v0d10v5) |
 | ramp | 0 to 1.2 V in T/2 (19 uA into a 1 pF MIM) |
 | EA | two-stage Miller OTA, VOUT/3.5 against VREF, mid-band gain 84, zero 7.6 kHz, pole 120 kHz; preset to 0.45 V while RUN is low |
-| OVP | 4.26 V rising, 4.24 V falling |
-| ZCD | 7.5-10.7 mV hysteresis, ZC held high >= 14 ns, decision held while QNA is off |
+| ZCD | 7.7-11.2 mV hysteresis (extracted), ZC held high >= 14 ns, decision held while QNA is off |
+| OVP | 4.26 V rising, 4.24 V falling: a divider of 71 equal poly units tapped at 20/71 against VREF, hysteresis (20.2-20.4 mV) in the divider; 23-30 uA; 0.23-0.47 us from a 1 mV/ns crossing |
 | PLL | pump 10.4 uA (gear high) / 1 uA (RUN), R 19.6 / 51 kOhm, C1 54 pF; pump timer about T/4; lock detector near window T/44 (3.4 ns), 5T/44 once locked |
+
+## Layout: ab_zcd
+
+![ab_zcd layout](docs/ab_zcd_layout.png)
+
+ab_zcd is drawn by `layout/ab_zcd.tcl` (Magic, `make layout`; the plot by `layout/plot.py`) in 113.9 x 30.2 um
+(3,444 um2). The PMOS sit above a metal1 routing channel and the NMOS below it. The input pair is one
+diffusion of sixteen W=5/L=0.5 fingers with an end dummy on each side; M1 and M2 sit in drain-sharing pairs
+in the order A B B A B A A B, so both centroids fall at the strip's middle. The pair shares an n-tap ring
+with the tail's ten W=4 fingers and their reference diode. The NMOS loads lie under the pair as twelve
+W=0.75 fingers in the mirror-symmetric order M3 M6 M4 M5 M6 M3, with end dummies; the hysteresis pair
+shares its source between its two fingers. The thick-oxide sense switch and clamp form one strip on an
+isolated PGND substrate inside their own PGND p-tap ring; the thin NMOS sit in VSS p-tap rings. The logic
+row of kit cells lies between two rings, with the MIM capacitors of the deglitch above the timer devices.
+Every port is labelled on metal1 in the top cell. The channel's tracks are assigned in the script from this
+block's own nets (nets whose extents do not overlap share a track). `signoff run signoff/ab_zcd.toml`: DRC
+clean in KLayout and Magic, LVS 73 devices and 8 ports matched, 349 fF of extracted wiring; the planted
+layout fault (`tests/faults/layout_pair_drain.patch`, a drain pair of the input pair on the wrong net) is
+caught by LVS. The GDS is built into build/ and not committed.
 
 ## How to run
 
-Needs ngspice 45, the sky130A kit under $PDK_ROOT, Python 3 with numpy and pytest, GNU make, and the
+Needs ngspice 45, Magic, Netgen and KLayout, the sky130A kit under $PDK_ROOT, Python 3 with numpy and pytest, GNU make, and the
 project's sign-off tool `signoff` (installed on the machine; `signoff help`). Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed is on the pending list.
 
+    make layout                         # ab_zcd's GDS into build/gds (Magic); the simulating targets make it first
     make rectifier                      # the whole receiver at tt: efficiency, VOUT, control current, losses
     make sim BENCH=pll CORNER=ss_cold   # one bench at one corner
     make test                           # what CI runs (.ci/run): pytest, then signoff run on signoff/*.toml

@@ -183,3 +183,59 @@ Each failure met while designing, with its cause and fix. Figures name the run (
 - Fix: the follower, its sink (two fingers sharing one F region) and the latch-enable switch beside the nand,
   the timer and blank PMOS in an island next to them and the MIMs above them (F 4.8 fF). Same deck: no ZC edge
   in f, margin_f_ns 0.34 / 0.25 / 0.31 / 0.33 ns.
+
+## ab_timing: slave latches did not write at ss_cold (transistor-level rebuild)
+- Seen: `bench/blocks/timing.sp` at ss_cold with ab_timing rebuilt from transistors (to cut the receiver's
+  device count, DR15): the 8-period counter stuck and the code stayed at 2.
+- Cause: the slave's keeper (L = 1) held the node at 0.49 V against a minimum-width PMOS write path.
+- Fix: PMOS of 0.84 um in the slave's write gates and keepers at L = 4; the same deck then steps the code
+  as the kit-cell version did at all four corners.
+
+## ab_timing: the ramp-reset pulse spread over the corners
+- Seen: RRST (a pulse at each P0M edge, 1.2-2.5 ns wanted) from long-channel or poly-RC delay stages spread
+  over 2x between ff_cold and ss_cold.
+- Cause: both delays scale with the corner's drive and resistance together.
+- Fix: inverters loaded by MOS gate capacitors plus a high-threshold stage: 2.07x spread, 1.17-1.20 ns at
+  ff_cold (just under 1.2 ns; the kit-cell version gave 1.19 ns there) to 2.43 ns at ss_cold
+  (`bench/blocks/timing.sp`, schematic). Still at the window's edges.
+
+## PLL at ff_cold: the PFD's flops miss clock edges in the receiver
+- Seen: the pll deck at ff_cold (schematic, 1 uA RUN pump) never raised LOCK in 9.9 us. A run of the
+  deck's first 3.6 us saving UP, DN, VCTRL, REF, FB and the supplies (trtol 20, 0.25 ns maximum step):
+  at 1.18 and 2.36 us REF rose cleanly (0 to 1.98 V in 0.5 ns) and UP did not rise; FB then set DN,
+  which stayed high for a whole period (the ACQUIRE pump keeps the PFD's state, only the T/4 timer cuts
+  the current), VCTRL fell and the loop, 2 ns from lock at 2.2 us, slipped a cycle. VDD and VSS moved
+  less than 30 mV after the EN step, so the supply is not the cause.
+- Cause: a second run of the same 2.45 us saving the UP flop's (kit dfrtp_1) inner nodes: at the missed
+  edge the master latch's node flipped from 0 to VDD during one 0.2 ns time step across the clock's
+  rise, before the slave could take it; at the edges that worked the solver took 0.07-0.09 ns steps
+  there. The same flop alone at ff_cold (same options and edge timing, 40 edges) missed none. With
+  trtol 7 (same deck, 3.6 us, 958 CPU-s against 691) there were no full-period stuck pulses after
+  0.45 us, but two long UP pulses in the first 0.45 us, and the loop rang slowly (error -57 ns at
+  1.8 us, +8 ns at 3.5 us, LOCK not yet). Not settled which part is the solver's and which the cell's.
+- Fix: not made. Candidates: a PFD built from static gates without clocked pass gates and floating
+  nodes, or tighter step control around the clock edges where it costs little; the ff_cold acquisition
+  (pump limited to T/4 a period in ACQUIRE) is slow even without the misses.
+
+## ab_vco: larger ring devices move the frequency curve across corners
+- Seen: trial copies of ab_vco (schematic; ip/ab_vco.spice unchanged) with the starving sources as
+  single devices, the stages' switch and latch devices at about 8x the area (main pfet 2.5/0.5,
+  nfet 1.25/0.5, latch pfet 1.25/0.5, nfet 1.05/0.5), the tap buffers' first inverter
+  at 2.5/1.2 and 0.84/1.2 (2.4x), the node MIM cut from 4.3 to 1.85 um square (f at tt).
+  `bench/mm_vco.sp`, 10 samples at tt: 0.137-0.339 ns (6.778-6.806 MHz), against 0.667-1.37 ns for
+  ab_vco as it stands (6.774-6.791 MHz, same seeds). With the starving sources as pfet 4/4 and nfet 3/3
+  (W/L 1, lower gm/Id; MIM 1.95 um square): 0.121-0.263 ns (6.808-6.844 MHz).
+- But: `bench/blocks/pll_vco.sp` at the preset gives 7.01 / 7.88 / 7.82 / 6.34 MHz at
+  tt / ss_cold / ss_hot / ff_cold, against 7.06 / 6.47 / 7.19 / 7.26 MHz for ab_vco as it stands
+  (+22 % at ss_cold, -13 % at ff_cold), so ab_pfdcp's VCTRL preset and the loop's Kvco no longer
+  hold. Those W/L 1 sources also cut the range's top (VDD - 0.4 V) to 9.65 MHz at tt and 6.21 MHz at
+  ss_cold (below f0 + 25 %; likely the sources' headroom at the top currents). Doubling the stage
+  currents and the node capacitance (MIM 5.2 um square) keeps the composition closer but still gives
+  7.83 / 7.87 / 7.56 MHz at tt / ss_cold / ff_cold and 166 uA at the range's top at ff_cold.
+- Cause: cutting the spacing error needs switch, latch and buffer gate area, and that area replaces
+  MIM on nodes whose capacitance is fixed by Itot and f0. Gate capacitance does not follow the MIM's
+  corner spread; since the trial with twice the MIM still moved at ss_cold, the stages' longer switches
+  at low VDD may add to it (not settled).
+- Fix: not made; ab_vco is unchanged. Larger devices need the VCTRL preset and the loop's gain
+  retuned together with the ring (or a ring whose node capacitance stays MIM-dominated at more
+  current within the 150 uA budget).
