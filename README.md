@@ -16,8 +16,8 @@ pass a copy of the tap mux's path; the charge pump steers its idle current into 
 bounds what a missed REF edge can pump; the lock detector is a 59-device transistor circuit; ab_timing's
 state logic is hand-written transistors (492 devices, 818 as kit cells). At the typical corner it holds
 100 mA at 4.197 V with 86.3 % efficiency (schematic, ab_zcd extracted) and locks through the hand-off in
-5.8 us; ss_cold holds 100 mA at 91.9 % (schematic); ss_hot delivers 100 mA at 76-78 % but its output is not
-yet held in a run; ff_cold does not lock (the PFD's flops miss clock edges there), the phase
+5.8 us (in CI's pll run the 1.62 V corners did not lock: cause not found yet); ss_hot holds 100 mA at 4.198 V with 76.6 %; ss_cold delivers 100 mA at 92.0 % but its VERR preset,
+trimmed before ab_zcd was drawn, leaves C_OUT at -2.5 mA (not held); ff_cold does not lock (the PFD's flops miss clock edges there), the phase
 margin is under 45 deg and the code sweep of the tap error has not completed. The OVP trip holds +/-20 mV
 over mismatch and corners; the VCO's tap spacing does not hold under mismatch. Next come the real-number
 model and the test-mode logic. What is not built or not met is listed in `signoff/pending`.
@@ -45,21 +45,23 @@ model and the test-mode logic. What is not built or not met is listed in `signof
 
 ## Results
 
-Figures from the schematic view (transistors with estimated wire loads, no mismatch unless said), with
-ab_zcd as its extracted layout wherever a row says "ab_zcd extracted" (every receiver deck simulates it since
-it was drawn; figures of earlier runs, with ab_zcd's schematic, say "schematic" alone). Runs:
+Figures from the schematic view (transistors with estimated wire loads, no mismatch unless said). The
+rectifier's rows (output, efficiency, control current, loop stability) are from CI's own run of this release
+(`signoff run signoff/alert_bridge.toml` on a clean clone): schematic with ab_zcd extracted, as every
+receiver deck now simulates it; other figures say which view they had ("schematic" alone: ab_zcd's
+schematic, from runs before it was drawn). Runs:
 `signoff sim signoff/alert_bridge.toml BENCH --corner CORNER` of this release's decks (the rectifier from
 the presets in `bench/rectifier_presets.spice`); CI runs the same benches at every corner with
 `signoff run signoff/alert_bridge.toml`. Rows not met are in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (100 mA held: C_OUT -0.67 mA, D 0.75; schematic, ab_zcd extracted, run 1 from the trimmed presets) | 4.197 V (held: C_OUT -0.78 mA, D 0.56; schematic) | 4.196-4.199 V, 100 mA, C_OUT -4.3 to -10.6 mA: not held (run 1 with VERR 25-70 mV above the last trim; schematic, ab_zcd extracted); VERR's preset since set by extrapolation to zero, not run | no presets from a locked run | output_typ met; output pending |
-| efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.3 % (schematic, ab_zcd extracted; 85.8 % from the presets before the last trim) | 91.9 % (schematic) | 75.6 % at C_OUT -4.3 mA (schematic, ab_zcd extracted); 78.1 % at +6.4 mA (schematic) | no figure | efficiency_typ met (and the 85 % stretch); efficiency pending |
-| control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.500 mA (schematic, ab_zcd extracted) | - | - | - | met |
-| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 42.6 deg at 88 kHz (schematic, ab_zcd extracted, presets before the last trim) | 43.5 deg at 318 kHz (schematic) | no figure | no figure | pending |
-| lock time (lock_us, pll) | <= 10 us | 5.76 us (static error 0.47 ns, no LOCK drop; the pll deck to tsweep + 16 periods, schematic, ab_zcd extracted) | LOCK 5.2 us, gear down 6.4 us (0.27 uA pump) | LOCK 4.5 us, code 4 at 6.8 us, gear down 8.0 us, gate edges 1.5-1.8 ns late at 12-13.4 us (1 uA pump, make presets SETTLE=24, schematic) | no LOCK within 9.9 us: the PFD's kit flops miss REF edges (docs/failures.md) | pending (the deck's first 7.7-10 us: make presets runs) |
-| tap error (tap_err_ns, pll) | <= 2 ns | not completed | | | | pending |
+| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (100 mA held: C_OUT -0.67 mA, D 0.75) | -1: 100 mA but C_OUT -2.5 mA, not held (4.197 V held at -0.78 mA with ab_zcd's schematic and the kit-cell ab_timing) | 4.198 V (held: C_OUT -0.15 mA, D 0.59) | -1: no presets from a locked run (C_OUT -112 mA) | output_typ met; output pending |
+| efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.3 % | 92.0 % | 76.6 % | -1 (see output) | efficiency_typ met (and the 85 % stretch); efficiency pending |
+| control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.500 mA | 0.392 mA | 0.497 mA | 0.499 mA | met |
+| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 42.4 deg at 93 kHz | 39.7 deg at 97 kHz | 40.5 deg at 63 kHz | 66.4 deg at 33 kHz (from a state that delivers no power: not a figure of the product) | pending |
+| lock time (lock_us, pll) | <= 10 us | 5.76 us (static error 0.47 ns) | no lock (one LOCK drop; 0-2 ZC rises a period) | no lock in CI's run (4.5 us with the kit-cell ab_timing and ab_zcd's schematic, make presets) | no lock: the PFD's flops miss REF edges (docs/failures.md) | pending |
+| tap error (tap_err_ns, pll) | <= 2 ns | codes 1-5 within 1.96 ns, code 6 3.5 ns, code 7 up to 9.0 ns (two LOCK drops in the sweep) | not locked | not locked | not locked | pending |
 | ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.26 ns | 3.54 ns | 3.91 ns | 2.81 ns | met (extracted layout) |
 | ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 257 uA | 223 uA | met (extracted layout) |
 | ZCD offset (offset_mv, zcd, 40 samples at tt) | +/-15 mV at 3 sigma | -10.8 to +14.8 mV (sigma 4.28 mV) | | | | met, with 0.15 mV to spare (extracted layout; the schematic gave sigma 3.57 mV) |
@@ -73,14 +75,14 @@ Other figures (schematic):
 
 | figure | value | run |
 |---|---|---|
-| loss split at tt (mW) | in 483, out 417; gate 22.5, pins 7.5, control 0.91, switches and rest 35.5 | rectifier run 1, tt, schematic with ab_zcd extracted, trimmed presets |
+| loss split at tt (mW) | in 483, out 417; gate 22.5, pins 7.5, control 0.91, switches and rest 35.5 | rectifier, tt, schematic with ab_zcd extracted |
 | coil current, bridge lag at tt | 0.45 A peak, bridge fundamental 64.9 deg behind the current, D = 0.75, code 3 | rectifier, tt, ab_zcd extracted |
 | modulator gain, output conductance at tt | dI/dVERR -1.78 A/V, dI/dVOUT -0.82 A/V (runs 2 and 3 of the rectifier deck) | rectifier, tt |
 | hand-off at tt | LOCK and RUN 3.50 us after EN, code 2 -> 3 at 4.59 us, gear down 5.78 us, gate-edge error 1.3 ns falling to 0.5-0.7 ns; with the 0.27 uA pump the crossing stepped -3.5 ns at RUN's entry and the error drifted to 2.1 ns | the pll deck to tsweep at tt (make presets), 1 uA and 0.27 uA RUN pumps |
 | comparator blanking | no ZC edge at GNA's fall at any corner; one rise at GNA's rise or at the crossing | bench/blocks/zcd_blank.sp |
 | lock detector | lock after 8.8 / 12.0 / 12.2 / 6.0 cycles at zero error; near window 3.5 ns, 17 ns once locked; NOREF 519-665 ns | bench/blocks/lockdet.sp |
 | charge pump | RUN 1.07 / 1.04 uA (up / down) at tt, static error -0.06 ns alone; a missed REF edge pumps 31-40 ns | bench/blocks/pfdcp.sp |
-| simulation cost (DR9, DR15) | 178-199 CPU-seconds per simulated us with ab_timing at 492 transistors (818 as kit cells) and seven runs at once (pll to tsweep and rectifier, tt); 265-275 before | rectifier and pll, tt |
+| simulation cost (DR9, DR15) | 177-214 CPU-seconds per simulated us with ab_timing at 492 transistors (818 as kit cells), eight runs at once; 265-275 before; CI 4825 s wall on 8 cores, about 403 CPU-minutes of ngspice analysis | CI's run of this release |
 
 ## Signal interface (ab_rx)
 

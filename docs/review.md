@@ -6,11 +6,11 @@ figure on transistors (schematic view) today; the figure itself is in the README
 
 | id | finding (short) | test or run | status |
 |---|---|---|---|
-| DR1 | duty clamp leaves only the high-current branch | `rectifier` prints icoil_pk_a, vbridge_lag_deg (the bridge fundamental's lag behind the coil current) and efficiency_pct, at every corner | covered now: at tt 0.44 A peak, the bridge 63.8 deg behind the current, 86.5 % (rectifier, schematic); the 9 V corners deliver no power from their presets (output pending) |
+| DR1 | duty clamp leaves only the high-current branch | `rectifier` prints icoil_pk_a, vbridge_lag_deg (the bridge fundamental's lag behind the coil current) and efficiency_pct, at every corner | covered now: at tt 0.45 A peak, the bridge 64.9 deg behind the current, 86.3 % (rectifier, schematic, ab_zcd extracted); ss_hot 76.6 %, ss_cold 92.0 %; ff_cold has no presets from a locked run (output pending) |
 | DR2 | loop sign and start on the wrong branch | floor tap in ab_timing (pulse never ends before P4/P12); the EA preset to the floor duty until RUN (DR11 replaces the start at D = 1); the rectifier's modulator gain (dI/dVERR < 0: above the peak) at every corner; `make startup` | partly: floor tap and EA preset built and simulated in block decks, dI/dVERR < 0 in the rectifier at tt and ss_cold; the EN-step run needs the UVLO and is not run yet |
 | DR3 | passive state over-charges VOUT | ab_ovp (4.26/4.24 V, always on) and LSON in ab_timing; `make ovp` at ss_hot and ff_cold, 9 V, 210 Ohm, EN low then high | block built: trips at 4.2605-4.2620 V rising and 4.2401-4.2417 V falling at the four corners (bench/blocks/ovp.sp), mean +/- 3 sigma within -6.1 to +8.1 mV of 4.26 / 4.24 V over 10 samples at tt (mm_ovp, rows ovp_trip_error_up/_dn in CI; schematic); the receiver run is a make target, not run yet |
-| DR4 | lock hand-off cycles the bridge | RUN latched (ab_timing), LOCK hysteresis (ab_lockdet); `rectifier` and `pll` print lock_drops | covered now: no LOCK or RUN drop in the rectifier at tt and ss_cold, nor in the presets runs at tt, ss_cold and ss_hot; one LOCK drop at ff_cold (presets run), listed under lock_time |
-| DR5 | BLANK opens the sense one driver delay early | ab_zcd's sense switch gated by GNA itself, input held positive while blanked; `pll` prints zc_edges_min/max (ZC rises per period) over codes 0-7 | covered now for the edge count: one ZC rise a period (rectifier at tt and ss_cold, presets run at tt); the 1 ns margin from AC1's crossing to blanking is not measured yet |
+| DR4 | lock hand-off cycles the bridge | RUN latched (ab_timing), LOCK hysteresis (ab_lockdet); `rectifier` and `pll` print lock_drops | covered now: no LOCK or RUN drop in the rectifier at tt and ss_cold, nor in the presets runs at tt, ss_cold and ss_hot; one LOCK drop at ff_cold (presets run), listed under lock_time; CI's run of this release (schematic, ab_zcd extracted): lock_drops 0 in the rectifier at tt, ss_cold and ss_hot (1 at ff_cold, which starts from presets of an unlocked run), 2 in the pll deck's code sweep at tt (codes 6-7) and 1 at ss_cold and ss_hot, where the loop did not lock |
+| DR5 | BLANK opens the sense one driver delay early | ab_zcd's sense switch gated by GNA itself, input held positive while blanked; `pll` prints zc_edges_min/max (ZC rises per period) over codes 0-7 | covered now for the edge count: one ZC rise a period (rectifier at tt and ss_cold, presets run at tt); the 1 ns margin from AC1's crossing to blanking is not measured yet; CI's run: one ZC rise a period in the rectifier at every corner; the pll deck saw 1-2 at tt and ss_hot and 0-2 at ss_cold (open, under lock_time) |
 | DR6 | feedback path leaves out ab_timing's cells | ab_drvrep holds copies of the REF mux and the set cell; `pll` holds ab_timing, ab_driver and ab_bridge in place and prints tap_err_ns; `mm_drvrep` (row replica_tracking_mm) the replica's tracking of the real gate path over 10 mismatch samples at tt | tracking +0.010 to +0.067 ns over 10 samples (mm_drvrep, schematic, met); the pll deck's code sweep has not completed a run yet (tap_error pending) |
 | DR7 | loop gains move with the operating point | C_OUT 22 uF in the fixture; ramp slope from IB and a MIM cap; gear in ab_pfdcp; `rectifier` prints pm_deg; the model's 20-100-20 mA steps | pm_deg printed by the rectifier (loop broken at VERR, DR16); the model is not built yet |
 | DR8 | loss budget left out pins and gate charge | `rectifier` prints the loss split (pgate_mw, ppins_mw, pctrl_mw, prest_mw); `bridge` prints rds_n_mohm, rds_p_mohm, qg_nc, pgate_mw | covered now |
@@ -19,6 +19,6 @@ figure on transistors (schematic view) today; the figure itself is in the README
 | DR11 | the ACQUIRE-to-RUN hand-off steps the current's crossing while the pump drops | ab_timing's sequencer (RUN enters at code 2, one step every 8 periods toward PH, gear high until the code is at PH with LOCK at a tick; an OVP burst returns the same way); ab_ea's preset (VERR and C1 at 0.45 V, the floor duty, while RUN is low); `pll` prints entry_step_ns and lock_drops at every corner; `bench/blocks/timing.sp` and `bench/blocks/ea.sp` | built; run at tt (the pll deck to tsweep, 1 uA RUN pump): RUN at code 2 at 3.50 us, code 3 at 4.59 us, gear down at 5.78 us, no LOCK drop (crossing step -3.5 ns with the 0.27 uA pump); at ff_cold LOCK dropped once and the code register stepped erratically (open, listed under lock_time and ph-stepping); with the transistor-level ab_timing and ab_zcd extracted (pll deck to tsweep at tt): lock_us 5.76 us, entry step -3.9 ns, no LOCK drop; a PH change on the register's clock edge steps one tap only at the four corners (bench/blocks/timing.sp) |
 | DR12 | the blanking hold makes REF follow the bridge's own edge | ab_zcd holds its decision through the blank (`bench/blocks/zcd_blank.sp`: no ZC edge at the blank at any corner); ab_pfdcp's pump timer (a missed REF edge pumps 31-39 ns); `pll` and `rectifier` print ZC rises per period | built and run: no ZC edge at the blank at any corner (block deck); one ZC rise a period in the rectifier at tt and ss_cold and in the presets run at tt; the pll cases with the bridge pushed late and early are not run yet (listed) |
 | DR13 | lock window inside the loop's settling; 0.53 ns uncancelled in the feedback path | P0/P8 through a copy of the tap mux's path (ab_timing); a pump with its idle branch held at VCTRL and a faster integral path (ab_pfdcp); a 50-device lock detector with a 3.4 ns near window (ab_lockdet); `pll` prints static_err_ns and lock_us at every corner | built; static error in the loop: the gate edges drifted past 2 ns after the gear's drop with the 0.27 uA RUN pump, which led to the 1 uA pump (docs/failures.md); with the 1 uA pump the error at tt falls to 0.5-0.7 ns within 3 us of the gear's drop; static_err_ns 0.47 ns at tt (pll deck to tsweep, schematic, ab_zcd extracted); at ff_cold the PFD's kit flops miss REF edges in the receiver and the loop does not lock (docs/failures.md; lock_time, tap_error pending) |
-| DR14 | neither deck reaches the state its rows judge | `rectifier` starts in RUN from presets (`bench/rectifier_presets.spice`, made by tools/presets.py through make presets and make trim) and keeps the vout_held guard; `pll` measures lock from EN through the hand-off, then steps the codes 0-7 with VREF raised | covered at tt: the rectifier from its presets holds 100 mA (C_OUT -0.35 mA) at 4.197 V; ss_cold holds 100 mA (C_OUT -0.78 mA) after its VERR preset was set from two runs, the 9 V corners' presets are not settled states (output pending); the pll deck's sweep has not completed a run yet |
+| DR14 | neither deck reaches the state its rows judge | `rectifier` starts in RUN from presets (`bench/rectifier_presets.spice`, made by tools/presets.py through make presets and make trim) and keeps the vout_held guard; `pll` measures lock from EN through the hand-off, then steps the codes 0-7 with VREF raised | covered at tt and ss_hot: in CI's run (schematic, ab_zcd extracted) the rectifier from its presets holds 100 mA at 4.197 V (tt, C_OUT -0.67 mA) and 4.198 V (ss_hot, -0.15 mA, presets from a settled RUN snapshot, make presets SETTLE=24); ss_cold reads -2.5 mA, not retrimmed since ab_zcd was drawn; ff_cold has no presets from a locked run (output pending); the pll deck's sweep has not completed a run yet |
 | DR15 | the simulation cost would push CI past its time limit | the lock detector cut from 480 to about 50 devices, the twelve tap dummies replaced by their capacitance; trtol and step compared (docs/failures.md); each deck prints cpu_s_per_us; .ci/run prints its CPU-minutes and wall time | partly: the lock detector 480 -> 59 devices; ab_timing's state logic rebuilt from transistors, 818 -> 492 devices (bench/blocks/timing.sp: the same code, GEAR and RUN sequences as the kit-cell version at the four corners, half its CPU time); the whole receiver costs 178-199 CPU-seconds per simulated us at tt (was 240-275), and CI is still over its 200 CPU-minute budget (listed, ci-budget) |
 | DR16 | the regulation loop's phase margin has no affordable run | `rectifier` breaks the loop at VERR: runs 2 and 3 (VERR and VOUT perturbed) give dI/dVERR and dI/dVOUT, the AC run of a second ab_ea gives the EA's response with its divider; pm_deg and crossover_khz from their product with the output network, at every corner | built: tt 38 deg at 113 kHz, ss_cold 43.5 deg at 318 kHz (both under 45; pending); the modulator gains from the short runs look high and are not cross-checked; make step, the transient check, not run |
