@@ -16,7 +16,7 @@ pass a copy of the tap mux's path; the charge pump steers its idle current into 
 bounds what a missed REF edge can pump; the lock detector is a 59-device transistor circuit; ab_timing's
 state logic is hand-written transistors (492 devices, 818 as kit cells). At the typical corner it holds
 100 mA at 4.197 V with 86.3 % efficiency (schematic, ab_zcd extracted) and locks through the hand-off in
-5.8 us (in CI's pll run the 1.62 V corners did not lock: cause not found yet); ss_hot holds 100 mA at 4.198 V with 76.6 %; ss_cold delivers 100 mA at 92.0 % but its VERR preset,
+5.8 us (at 1.62 V the loop locks but slips cycles at codes 0-1 of the pll deck's sweep); ss_hot holds 100 mA at 4.198 V with 76.6 %; ss_cold delivers 100 mA at 92.0 % but its VERR preset,
 trimmed before ab_zcd was drawn, leaves C_OUT at -2.5 mA (not held); ff_cold does not lock (the PFD's flops miss clock edges there), the phase
 margin is under 45 deg and the code sweep of the tap error has not completed. The OVP trip holds +/-20 mV
 over mismatch and corners; the VCO's tap spacing does not hold under mismatch. Next come the real-number
@@ -60,8 +60,8 @@ the presets in `bench/rectifier_presets.spice`); CI runs the same benches at eve
 | efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.3 % | 92.0 % | 76.6 % | -1 (see output) | efficiency_typ met (and the 85 % stretch); efficiency pending |
 | control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.500 mA | 0.392 mA | 0.497 mA | 0.499 mA | met |
 | loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 42.4 deg at 93 kHz | 39.7 deg at 97 kHz | 40.5 deg at 63 kHz | 66.4 deg at 33 kHz (from a state that delivers no power: not a figure of the product) | pending |
-| lock time (lock_us, pll) | <= 10 us | 5.76 us (static error 0.47 ns) | no lock (one LOCK drop; 0-2 ZC rises a period) | no lock in CI's run (4.5 us with the kit-cell ab_timing and ab_zcd's schematic, make presets) | no lock: the PFD's flops miss REF edges (docs/failures.md) | pending |
-| tap error (tap_err_ns, pll) | <= 2 ns | codes 1-5 within 1.96 ns, code 6 3.5 ns, code 7 up to 9.0 ns (two LOCK drops in the sweep) | not locked | not locked | not locked | pending |
+| lock time (lock_us, pll) | <= 10 us | 5.76 us (static error 0.47 ns) | LOCK and RUN 6.53 us, gear down 7.69 us; edges left 2 ns in the sweep: no figure | LOCK and RUN 4.54 us, gear down 8.0 us; edges 2.9-3.3 ns off before tsweep: no figure | no lock: the PFD's flops miss REF edges (docs/failures.md) | pending |
+| tap error (tap_err_ns, pll) | <= 2 ns | codes 1-5 within 1.96 ns, code 6 3.5 ns, code 7 up to 9.0 ns (two LOCK drops in the sweep) | cycles slipped at codes 0-1 (LOCK dropped at 11.5 us) | cycles slipped at codes 0-1 (LOCK dropped at 14.5 us) | not locked | pending |
 | ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.26 ns | 3.54 ns | 3.91 ns | 2.81 ns | met (extracted layout) |
 | ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 257 uA | 223 uA | met (extracted layout) |
 | ZCD offset (offset_mv, zcd, 40 samples at tt) | +/-15 mV at 3 sigma | -10.8 to +14.8 mV (sigma 4.28 mV) | | | | met, with 0.15 mV to spare (extracted layout; the schematic gave sigma 3.57 mV) |

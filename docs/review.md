@@ -9,7 +9,7 @@ figure on transistors (schematic view) today; the figure itself is in the README
 | DR1 | duty clamp leaves only the high-current branch | `rectifier` prints icoil_pk_a, vbridge_lag_deg (the bridge fundamental's lag behind the coil current) and efficiency_pct, at every corner | covered now: at tt 0.45 A peak, the bridge 64.9 deg behind the current, 86.3 % (rectifier, schematic, ab_zcd extracted); ss_hot 76.6 %, ss_cold 92.0 %; ff_cold has no presets from a locked run (output pending) |
 | DR2 | loop sign and start on the wrong branch | floor tap in ab_timing (pulse never ends before P4/P12); the EA preset to the floor duty until RUN (DR11 replaces the start at D = 1); the rectifier's modulator gain (dI/dVERR < 0: above the peak) at every corner; `make startup` | partly: floor tap and EA preset built and simulated in block decks, dI/dVERR < 0 in the rectifier at tt and ss_cold; the EN-step run needs the UVLO and is not run yet |
 | DR3 | passive state over-charges VOUT | ab_ovp (4.26/4.24 V, always on) and LSON in ab_timing; `make ovp` at ss_hot and ff_cold, 9 V, 210 Ohm, EN low then high | block built: trips at 4.2605-4.2620 V rising and 4.2401-4.2417 V falling at the four corners (bench/blocks/ovp.sp), mean +/- 3 sigma within -6.1 to +8.1 mV of 4.26 / 4.24 V over 10 samples at tt (mm_ovp, rows ovp_trip_error_up/_dn in CI; schematic); the receiver run is a make target, not run yet |
-| DR4 | lock hand-off cycles the bridge | RUN latched (ab_timing), LOCK hysteresis (ab_lockdet); `rectifier` and `pll` print lock_drops | covered now: no LOCK or RUN drop in the rectifier at tt and ss_cold, nor in the presets runs at tt, ss_cold and ss_hot; one LOCK drop at ff_cold (presets run), listed under lock_time; CI's run of this release (schematic, ab_zcd extracted): lock_drops 0 in the rectifier at tt, ss_cold and ss_hot (1 at ff_cold, which starts from presets of an unlocked run), 2 in the pll deck's code sweep at tt (codes 6-7) and 1 at ss_cold and ss_hot, where the loop did not lock |
+| DR4 | lock hand-off cycles the bridge | RUN latched (ab_timing), LOCK hysteresis (ab_lockdet); `rectifier` and `pll` print lock_drops | covered now: no LOCK or RUN drop in the rectifier at tt and ss_cold, nor in the presets runs at tt, ss_cold and ss_hot; one LOCK drop at ff_cold (presets run), listed under lock_time; CI's run of this release (schematic, ab_zcd extracted): lock_drops 0 in the rectifier at tt, ss_cold and ss_hot (1 at ff_cold, which starts from presets of an unlocked run), 2 in the pll deck's code sweep at tt (codes 6-7) and 1 at ss_cold and ss_hot (cycle slips at codes 0-1 after LOCK, RUN and the gear's drop at 6.5-8.0 us) |
 | DR5 | BLANK opens the sense one driver delay early | ab_zcd's sense switch gated by GNA itself, input held positive while blanked; `pll` prints zc_edges_min/max (ZC rises per period) over codes 0-7 | covered now for the edge count: one ZC rise a period (rectifier at tt and ss_cold, presets run at tt); the 1 ns margin from AC1's crossing to blanking is not measured yet; CI's run: one ZC rise a period in the rectifier at every corner; the pll deck saw 1-2 at tt and ss_hot and 0-2 at ss_cold (open, under lock_time) |
 | DR6 | feedback path leaves out ab_timing's cells | ab_drvrep holds copies of the REF mux and the set cell; `pll` holds ab_timing, ab_driver and ab_bridge in place and prints tap_err_ns; `mm_drvrep` (row replica_tracking_mm) the replica's tracking of the real gate path over 10 mismatch samples at tt | tracking +0.010 to +0.067 ns over 10 samples (mm_drvrep, schematic, met); the pll deck's code sweep has not completed a run yet (tap_error pending) |
 | DR7 | loop gains move with the operating point | C_OUT 22 uF in the fixture; ramp slope from IB and a MIM cap; gear in ab_pfdcp; `rectifier` prints pm_deg; the model's 20-100-20 mA steps | pm_deg printed by the rectifier (loop broken at VERR, DR16); the model is not built yet |
