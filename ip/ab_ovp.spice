@@ -36,7 +36,7 @@
 *   ss_cold  4.2605 / 4.2401    20.4       +41                 22.9      310 / 430
 *   ss_hot   4.2609 / 4.2407    20.2       +72                 23.4      350 / 470
 *   ff_cold  4.2620 / 4.2417    20.3       +37                 26.7      230 / 258
-* Mismatch (bench/mm_ovp.sp, 10 fixed-seed samples a corner), trip error up / down, mean and sigma:
+* Mismatch (bench/blocks/ovp.sp, 10 fixed-seed samples a corner), trip error up / down, mean and sigma:
 *   tt +1.18 / +0.89 mV, sigma 2.31 / 2.33 mV (mean +/- 3 sigma -6.1 to +8.1 mV);
 *   ss_cold +0.57 / +0.12, 2.27 / 2.29; ss_hot +0.98 / +0.79, 2.33 / 2.35;
 *   ff_cold +3.09 / +3.07, 2.90 / 3.11 (-6.3 to +12.4 mV, the worst of the four).

@@ -46,9 +46,9 @@ model and the test-mode logic. What is not built or not met is listed in `signof
 ## Results
 
 Figures from the schematic view (transistors with estimated wire loads, no mismatch unless said). The
-rectifier's rows (output, efficiency, control current, loop stability) are from CI's own run of this release
-(`signoff run signoff/alert_bridge.toml` on a clean clone): schematic with ab_zcd extracted, as every
-receiver deck now simulates it; other figures say which view they had ("schematic" alone: ab_zcd's
+rectifier's rows (output, efficiency, control current, loop stability), the pll's, the ZCD's and the
+mismatch rows are from CI's own run of this release (`signoff run signoff/alert_bridge.toml` on a clean
+clone): schematic with ab_zcd extracted, as every receiver deck now simulates it; other figures say which view they had ("schematic" alone: ab_zcd's
 schematic, from runs before it was drawn). Runs:
 `signoff sim signoff/alert_bridge.toml BENCH --corner CORNER` of this release's decks (the rectifier from
 the presets in `bench/rectifier_presets.spice`); CI runs the same benches at every corner with
@@ -65,7 +65,7 @@ the presets in `bench/rectifier_presets.spice`); CI runs the same benches at eve
 | ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.26 ns | 3.54 ns | 3.91 ns | 2.81 ns | met (extracted layout) |
 | ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 257 uA | 223 uA | met (extracted layout) |
 | ZCD offset (offset_mv, zcd, 40 samples at tt) | +/-15 mV at 3 sigma | -10.8 to +14.8 mV (sigma 4.28 mV) | | | | met, with 0.15 mV to spare (extracted layout; the schematic gave sigma 3.57 mV) |
-| OVP trip error (mm_ovp; the project's rows ovp_trip_error_up/_dn, ovp_trip_corner_up/_dn) | +/-20 mV on VOUT | mean +/- 3 sigma -5.7 to +8.1 mV up, -6.1 to +7.9 mV down (10 samples); nominal +1.1 / +0.8 mV | +0.5 / +0.1 mV | +0.9 / +0.7 mV | +2.0 / +1.7 mV | met (schematic) |
+| OVP trip error (bench mm_ovp, deck bench/blocks/ovp.sp; the project's rows ovp_trip_error_up/_dn, ovp_trip_corner_up/_dn) | +/-20 mV on VOUT | mean +/- 3 sigma -5.7 to +8.1 mV up, -6.1 to +7.9 mV down (10 samples); nominal +1.1 / +0.8 mV | +0.5 / +0.1 mV | +0.9 / +0.7 mV | +2.0 / +1.7 mV | met (schematic) |
 | VCO tap spacing under mismatch (mm_vco; vco_tap_spacing_mm) | <= 0.4 ns, every sample | 0.67 to 1.37 ns (10 samples; 0.13 ns without mismatch) | | | | pending |
 | driver replica tracking under mismatch (mm_drvrep; replica_tracking_mm) | +/-0.8 ns, every sample | +0.010 to +0.067 ns (10 samples) | | | | met (schematic) |
 | regulation, model agreement | model | not built | | | | pending |

@@ -118,7 +118,7 @@ Each failure met while designing, with its cause and fix. Figures name the run (
 - Seen: the first cut (divider of unequal w=1.41 strips, pair W=20 L=2, 200 kOhm loads of w=0.35 poly,
   stage 2 at W=4 L=1 with a W=2 L=1 PMOS mirror): sigma 6.4 mV on VOUT over 8 samples at tt, and a
   -4.6 mV shift at ff_cold, against +/-20 mV at mean +/- 3 sigma over the corners. On the stimulus of
-  `bench/mm_ovp.sp` (10 fixed-seed samples, tt, schematic) it gives mean -0.8 mV, sigma 6.7 mV (mean
+  `bench/mm_ovp.sp` (the first 282 us of `bench/blocks/ovp.sp`, since merged into it; 10 fixed-seed samples, tt, schematic) it gives mean -0.8 mV, sigma 6.7 mV (mean
   +/- 3 sigma -21.0 to +19.3 mV); on that of `bench/blocks/ovp.sp` it trips at 4.2546 / 4.2348 V at
   ff_cold (-5.4 / -5.2 mV).
 - Cause: the comparator, not the divider. The tap's share of VOUT moved only -61 ppm (0.26 mV on VOUT)
