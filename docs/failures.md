@@ -239,3 +239,13 @@ Each failure met while designing, with its cause and fix. Figures name the run (
 - Fix: not made; ab_vco is unchanged. Larger devices need the VCTRL preset and the loop's gain
   retuned together with the ring (or a ring whose node capacitance stays MIM-dominated at more
   current within the 150 uA budget).
+
+## PLL at 1.62 V: cycle slips at codes 0-1 of the pll deck's sweep
+- Seen: CI's pll run (schematic, ab_zcd extracted, transistor-level ab_timing), from its edge files: ss_hot
+  locked (LOCK and RUN 4.54 us, gear down 8.0 us) with its gate edges 2.9-3.3 ns off before tsweep; ss_cold
+  locked at 6.53 us (gear down 7.69 us). In the sweep, with VREF raised so the duty sits at its floor, both
+  slipped cycles at codes 0-1 (FB against REF up to 50-83 ns, one LOCK drop) and settled again only by codes
+  6-7; ss_cold also saw 0 to 2 ZC rises a period. tt, same run, kept codes 1-5 within 1.96 ns.
+- Cause: not found. Not yet separated: the extracted comparator's later blanking release (15-20 ns against
+  9.5-13 ns on the schematic), the new ab_timing, and the 1 uA RUN pump at the low codes' tank gain.
+- Fix: not made.
