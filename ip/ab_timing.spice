@@ -1,37 +1,24 @@
 * ab_timing: state, edge and code logic
 *
 * States: OFF (EN low: gates off, LSON = OVP); ACQUIRE (EN high, RUN low, TMODE low: both low sides on,
-* code 2, GEAR high); RUN (set by LOCK, latched, cleared by EN low, NOREF or TMODE); TEST (TMODE high:
-* REF = TCLK, gates off, code = PH).
+* code 2, GEAR high); RUN (set by LOCK, latched, cleared by EN low, NOREF, TMODE, or LOCK low for 8
+* periods: DR22); TEST (TMODE high: REF = TCLK, gates off, code = PH, GEAR high).
 * Pulse A = P0M & !(P4 & PWMO) & GATEN, pulse B likewise from P8M and P12. P0M and P8M are P0 and P8
 * through a copy of ab_tapmux's path (two mux4_1 and a buf_2), as FBTAP is, so that the gate edges and
 * the PLL's feedback carry the same tap-path delay (DR13).
 * Hand-off sequencer (DR11): the code PHR[3:0] (the tap mux's select) is 2 outside RUN and during OVP;
 * in RUN it steps one tap toward PH every 8 periods of P0M; in TEST it follows PH at each P0M edge.
-* GEAR stays high until the code has reached PH and LOCK was high at the next 8-period tick.
+* GEAR = !RUN: the acquisition pump acts in ACQUIRE (and TEST) only; RUN's code steps use the RUN pump
+* (DR19).
 * Devices: the edge paths that other blocks copy for delay matching (REF mux2_1, the tap-path copies,
 * the kill nand2s, the INA/INB and3_1: 11 kit sky130_fd_sc_hd cells, 152 transistors) are kept; the rest
-* is 340 hand-written 1.8 V transistors (492 in all): static gates, transmission-gate muxes and XORs, and
+* is 386 hand-written 1.8 V transistors (538 in all): static gates, transmission-gate muxes and XORs, and
 * flops with a dynamic master (a transmission gate into an inverter's gate, open while P0M is low,
 * holding while it is high) and a static slave whose NOR/NAND applies the clear or set (EN low for the
-* code, RUNE low for the counter and the gear) and whose long-channel keeper the slave's gate overdrives.
+* code, RUNE low for the tick counter, LCLR high for the loss counter) and whose long-channel keeper the
+* slave's gate overdrives.
 * A register starts defined: its slave by the clear, its master by the leakage of its open transmission
-* gate to its D (no bistable node). Decks that start in RUN preset the RUN latch (RUN, RUNQB) and the
-* static nodes, X = !Q: instance.c0X-c3X (code), instance.gX (gear: !GEAR), instance.j0X-j3X (counter,
-* 0: all high), instance.ELX (!EQ) and instance.GLX (!GT).
-* Simulated: bench/blocks/timing.sp (schematic; bench taps, LOCK at 50 ns, PH = 5, then 10, 4; OVP; P0
-* held high 2.5 periods), tt / ss_cold / ss_hot / ff_cold: code 2, 3, 4, 5 at 8-period steps (the first
-* at 1.20 us), GEAR down at 4.74 us; PH 5 -> 10 on P0M's rising edge at a tick: no step there, 6 at the
-* next tick; PH 10 -> 4 on P0M's falling edge before a tick: 7 there (the latched comparison kept the old
-* PH); OVP: 2, then 3, 4; GEAR down at 13.00 us (two edges lost in the hold); no move of more than one
-* tap. Pulses of D = 0.7 (51.2 / 50.8 / 50.9 / 51.3 ns) and, at PWMO before the floor tap, T/4. RRST
-* 1.66 / 2.43 / 2.30 / 1.20 ns at P0M's rising edge, 1.66 / 2.22 / 2.42 / 1.17 ns at its falling edge.
-* P0 -> INA 0.75 / 1.33 / 1.22 / 0.56 ns, P8 -> INB 0.74 / 1.29 / 1.21 / 0.54 ns. Supply 5.8 / 4.9 /
-* 5.2 / 6.5 uA in RUN.
-* In the receiver at tt (schematic, ab_zcd extracted): the pll deck to tsweep locked in 5.76 us with the
-* hand-off to code 3 and no LOCK drop; the rectifier held 100 mA at 4.197 V from its presets.
-* Not simulated: the receiver at the other corners; mismatch. RRST at ff_cold falls 0.03 ns short of
-* 1.2 ns on P0M's falling edge.
+* gate to its D (no bistable node).
 .subckt ab_timing P0 P8 P4 P12 PWMO ZC TCLK TMODE EN LOCK NOREF OVP PH0 PH1 PH2 PH3 VDD VSS
 + INA INB RRST REF GEAR RUN LSON GATEN PHR0 PHR1 PHR2 PHR3
 * --- REF multiplexer (copied in ab_drvrep)
@@ -55,7 +42,7 @@ xtmbn TMODEB TMODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xtmbp TMODEB TMODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenbn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenbp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* --- RUN latch: RUN = !NOREF & !TMODE & !RUNX, RUNX = !(EN & (LOCK | RUN)); clear (EN low, NOREF,
+* --- RUN latch: RUN = !NOREF & !TMODE & !LOSS & !RUNX, RUNX = !(EN & (LOCK | RUN)); clear (EN low, NOREF, LOSS,
 *     TMODE) dominates the set (LOCK); EN low defines it
 xrxn1 RUNX EN RXN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ OAI21 RUNX
 xrxn2 RXN LOCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,12 +50,14 @@ xrxn3 RXN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xrxp1 RUNX EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxp2 RXP LOCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxp3 RUNX RUN RXP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrun1 RUN NOREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR3 RUN: 3-high PMOS stack, 1.26 um for a clean edge into the port
+xrun1 RUN NOREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR4 RUN: 4-high PMOS stack, 1.68 um for a clean edge into the port
 xrun2 RUN TMODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrun3 RUN RUNX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrup1 RUP1 NOREF VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xrup2 RUP2 TMODE RUP1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xrup3 RUN RUNX RUP2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xrun4 RUN LOSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ LOCK low for 8 periods (DR22)
+xrup1 RUP1 NOREF VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrup2 RUP2 TMODE RUP1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrup4 RUP3 LOSS RUP2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrup3 RUN RUNX RUP3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xrqbn RUNQB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrqbp RUNQB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * --- driver controls: GATEN = RUN; LSON = (EN & !RUN & !TMODE) | OVP (ACQUIRE or OVP)
@@ -156,6 +145,72 @@ xtckpa tck_p J2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xtckpb TICK j3X tck_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtckbn TICKB TICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtckbp TICKB TICK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* --- loss of lock (DR22): a second 4-stage Johnson counter on P0M counts the periods with LOCK low in RUN
+*     (cleared while LCLR = LOCK | !RUN is high); in its 8th state (K2 low, K3 high), 7 P0M edges after
+*     LOCK fell, LOSS clears the RUN latch, whose clear then clears the counter: ACQUIRE relocks with the
+*     gear and the hand-off starts again from code 2
+xlkbn LOCKB LOCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlkbp LOCKB LOCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlcna LCLR RUN lcl_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 LCLR = !(RUN & !LOCK): drives the four clears
+xlcnb lcl_n LOCKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlcpa LCLR RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlcpb LCLR LOCKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkd0na KD0 K3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ K0 takes !K3, held at 0 while cleared (no count when the clear releases with P0M high)
+xkd0nb KD0 LCLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkd0pa kd0_p K3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkd0pb KD0 LCLR kd0_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk0mn k0M CKB KD0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master, open while P0M is low (dynamic: M holds on the inverter gate while P0M is high)
+xk0mp k0M CK KD0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk0in k0MB k0M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk0ip k0MB k0M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk0sn k0X CK k0MB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave, open while P0M is high; PMOS 0.84 to overdrive the keeper at ss_cold
+xk0sp k0X CKB k0MB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk0fna K0 k0X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: clear
+xk0fnb K0 LCLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk0fpa k0P LCLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk0fpb K0 k0X k0P VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk0kn k0X K0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper (L = 4): the slave gate overdrives it at every corner
+xk0kp k0X K0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1mn k1M CKB K0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master, open while P0M is low (dynamic: M holds on the inverter gate while P0M is high)
+xk1mp k1M CK K0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1in k1MB k1M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1ip k1MB k1M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk1sn k1X CK k1MB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave, open while P0M is high; PMOS 0.84 to overdrive the keeper at ss_cold
+xk1sp k1X CKB k1MB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk1fna K1 k1X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: clear
+xk1fnb K1 LCLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1fpa k1P LCLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk1fpb K1 k1X k1P VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk1kn k1X K1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper (L = 4): the slave gate overdrives it at every corner
+xk1kp k1X K1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2mn k2M CKB K1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master, open while P0M is low (dynamic: M holds on the inverter gate while P0M is high)
+xk2mp k2M CK K1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2in k2MB k2M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2ip k2MB k2M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk2sn k2X CK k2MB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave, open while P0M is high; PMOS 0.84 to overdrive the keeper at ss_cold
+xk2sp k2X CKB k2MB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk2fna K2 k2X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: clear
+xk2fnb K2 LCLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2fpa k2P LCLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk2fpb K2 k2X k2P VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk2kn k2X K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper (L = 4): the slave gate overdrives it at every corner
+xk2kp k2X K2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3mn k3M CKB K2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master, open while P0M is low (dynamic: M holds on the inverter gate while P0M is high)
+xk3mp k3M CK K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3in k3MB k3M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3ip k3MB k3M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk3sn k3X CK k3MB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave, open while P0M is high; PMOS 0.84 to overdrive the keeper at ss_cold
+xk3sp k3X CKB k3MB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk3fna K3 k3X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: clear
+xk3fnb K3 LCLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3fpa k3P LCLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk3fpb K3 k3X k3P VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk3kn k3X K3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper (L = 4): the slave gate overdrives it at every corner
+xk3kp k3X K3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlsna LOSS K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ k3X = !K3 (K3's slave node, gate load only)
+xlsnb LOSS k3X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlspa lss_p K2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlspb LOSS k3X lss_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * --- compare PH with the code (PHR): X_i = PH_i XOR PHR_i (transmission gates), EQ = all equal,
 *     GT = PH > code by a ripple from bit 0 (GT_i = X_i ? PH_i : GT_i-1)
 xphb0n PHB0 PH0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -366,28 +421,10 @@ xc3fpa c3P ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 xc3fpb PHR3 c3X c3P VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xc3kn c3X PHR3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper (L = 4): the slave gate overdrives it at every corner
 xc3kp c3X PHR3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- gear: GEAR (the flop's output) is 1 outside RUNE; at each TICK it takes !(EQ & LOCK), so it falls at
-*     the tick that finds the code at PH with LOCK high
-xeqnna EQLB EQL eqn_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xeqnnb eqn_n LOCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xeqnpa EQLB EQL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xeqnpb EQLB LOCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgdan GD TICK EQLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ TICK: load !(EQ & LOCK)
-xgdap GD TICKB EQLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgdbn GD TICKB GEAR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ else hold
-xgdbp GD TICK GEAR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgmn gM CKB GD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master, open while P0M is low (dynamic: M holds on the inverter gate while P0M is high)
-xgmp gM CK GD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgin gMB gM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgip gMB gM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgsn gX CK gMB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave, open while P0M is high; PMOS 0.84 to overdrive the keeper at ss_cold
-xgsp gX CKB gMB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgfna GEAR gX gN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND: set outside RUNE; drives the GEAR port
-xgfnb gN RUNE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgfpa GEAR RUNE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgfpb GEAR gX VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgkn gX GEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper (L = 4): the slave gate overdrives it at every corner
-xgkp gX GEAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- gear: GEAR = !RUN, the acquisition pump in ACQUIRE (and TEST) only; every RUN code step, PH change
+*     and return from an OVP burst uses the RUN pump, and a LOCK drop in RUN does not raise it (DR19)
+xgrn GEAR RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives ab_pfdcp's gear switches and inverter
+xgrp GEAR RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * --- ramp reset: RRST = CK XOR (CK delayed ~1.7 ns), a pulse at each P0M edge. Two inverters loaded by
 *     NMOS and PMOS gate capacitors (their gate charge tracks the drive over corners better than a
 *     long channel or a poly RC), then a high-threshold inverter that evens the two edges' widths
