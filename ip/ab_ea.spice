@@ -3,14 +3,40 @@
 * Two-stage Miller OTA (NMOS input) with a poly divider from VOUT and a type-II network, non-inverting:
 *     VERR = VFB + (VFB - VREF) * Zf / Rin,   VFB = VOUT / 3.5,   Zf = (R2 + 1/sC1) || 1/sC2
 * The receiver regulates above the peak of P(D), where a longer pulse delivers less power, so VOUT high
-* raises VERR (longer pulse) (DR2). Mid-band gain 1 + R2/Rin = 84; zero 7.6 kHz; pole 120 kHz.
+* raises VERR (longer pulse) (DR2). Mid-band gain 1 + R2/Rin = 11 (VOUT to VERR 2/7 x 11 = 3.1), lowered
+* from 84 so that the regulation loop crosses at 12-30 kHz (DR17); zero R2 C1 7.7 kHz; pole 128 kHz.
+* Rin and R2 are the same unit, so the gain holds over corners; the zero and pole follow R and C.
 * Preset (DR11): while RUN is low the second stage is off and VERR and C1's far plate are held at VFLR,
 * so C1 is charged to VFLR - VREF, VFLR = 3/8 VREF = 0.45 V from a divider that draws only then; at RUN's
 * rise, with VOUT at 4.2 V, VERR starts at VFB + VFLR - VREF = 0.45 V, below the ramp at the floor tap
 * (0.6 V): RUN starts at the floor duty with an integrator that holds it there.
-* Simulated (bench/blocks/ea.sp, schematic): VERR 0.452 / 0.452 / 0.453 / 0.452 V before RUN (tt / ss_cold /
-* ss_hot / ff_cold), C1 at -0.75 V; for about a microsecond after RUN's rise VERR dips to 0.08-0.18 V (the
-* second stage coming on), below the floor tap's ramp level throughout; supply 39-44 uA with the divider.
+* Simulated, schematic, tt / ss_cold / ss_hot / ff_cold:
+*   bench/blocks/ea_ac.sp (OTA's gain in its circuit, V(VERR) / (V(VFB) - V(X)), VERR held at 0.9 V):
+*   OTA DC gain 70.9 / 70.6 / 69.6 / 71.6 dB, unity gain 6.9 / 7.3 / 5.3 / 9.0 MHz, phase margin
+*   85 / 92 / 86 / 84 deg (at VERR 0.45 V: 68.6 / 69.1 / 66.9 / 69.8 dB, 84 / 91 / 86 / 83 deg);
+*   network zero 7.8 / 6.5 / 6.0 / 10.2 kHz, pole 129 / 107 / 100 / 169 kHz, |VERR/VOUT| 2.88 / 2.88 /
+*   2.87 / 2.88 at sqrt(fz fp); offset VFB - VREF -0.10 / -0.05 / -0.13 / -0.09 mV; VDD 47.6-48.4 uA
+*   (with IB's 10 uA), VOUT 10.7-14.4 uA (divider). Mismatch, 10 samples at tt: VFB - VREF sigma 3.0 mV,
+*   the VOUT at which the EA balances 4.158-4.222 V (sigma 21 mV, divider and pair).
+*   bench/blocks/ea.sp: VERR 0.452 / 0.452 / 0.453 / 0.452 V before RUN, C1 at -0.75 V; at RUN's rise the
+*   second stage comes on and VERR dips to 0.04 / 0.00 / 0.06 / 0.03 V, then rises without overshoot
+*   (the dip's charge on C2 returns through R2 with the pole's 1.2 us), within 10 mV of its rest
+*   (0.445 / 0.439 / 0.447 / 0.442 V) 3.9 / 5.0 / 4.6 / 3.2 us after RUN; never above 0.453 V, below the
+*   floor tap's 0.6 V. VOUT +20 mV: VERR +20 / +19 / +17 / +24 mV in 0.5 us, no overshoot, then
+*   integrates up at 3.1 / 2.8 / 2.8 / 3.7 mV/us. VDD 46.3-47.1 uA at rest in RUN.
+* Regulation loop by hand, L = -dI/dVERR * H * Z_out, H = VERR/VOUT of bench/blocks/ea_ac.sp at the corner,
+* Z_out = R_load || (10 mOhm + 1/sC_OUT) || 1/g_out, C_OUT 22 uF, g_out 0.8 A/V; crossover kHz / PM deg:
+*   dI/dVERR (A/V)   -0.2       -0.5       -0.75      -1.0       -1.26      -1.5       -1.8
+*   tt      42 Ohm   4.7/84     10.9/81    15.9/80    20.9/79    26.0/78    30.5/76    36.1/75
+*           210 Ohm  4.8/83     11.0/81    16.0/80    20.9/79    26.0/77    30.6/76    36.1/74
+*   ss_cold 42 Ohm   4.2/88     10.4/85    15.5/83    20.5/81    25.5/78    30.0/76    35.4/74
+*           210 Ohm  4.2/88     10.5/85    15.6/82    20.5/80    25.6/78    30.0/76    35.4/74
+*   ss_hot  42 Ohm   4.0/90     10.2/87    15.3/83    20.2/81    25.2/78    29.6/76    34.9/73
+*           210 Ohm  4.0/90     10.3/86    15.3/83    20.3/80    25.2/78    29.6/75    34.9/73
+*   ff_cold 42 Ohm   5.6/77     11.8/75    16.8/76    21.7/76    26.8/76    31.5/76    37.2/75
+*           210 Ohm  5.6/76     11.9/75    16.8/76    21.8/76    26.8/76    31.5/75    37.2/75
+* 12-30 kHz needs dI/dVERR within -0.50 to -1.52 A/V at every corner and load (PM 75-87 deg there); the
+* crossover is about 20 kHz per A/V, and the load hardly moves it (C_OUT dominates Z_out above 6 kHz).
 .subckt ab_ea VOUT VREF RUN IB VDD VSS VERR
 * divider 5:2 of equal units (49 kOhm each, res_high_po 0.35 x 48 um): VFB = VOUT * 2/7 = 1.2 V at 4.2 V
 xrt1 VOUT DT1 VSS sky130_fd_pr__res_high_po_0p35 l=48 $ top, unit 1 of 5
@@ -21,7 +47,7 @@ xrt5 DT4 VFB VSS sky130_fd_pr__res_high_po_0p35 l=48 $ top, unit 5
 xrb1 VFB DB1 VSS sky130_fd_pr__res_high_po_0p35 l=48 $ bottom, unit 1 of 2
 xrb2 DB1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=48 $ bottom, unit 2
 * type-II network
-xrin VREF X VSS sky130_fd_pr__res_high_po_0p35 l=6 $ Rin ~6 kOhm
+xrin VREF X VSS sky130_fd_pr__res_high_po_0p35 l=48 $ Rin one 49 kOhm unit, matched to R2's: mid-band gain 1 + R2/Rin = 11 (DR17)
 xr21 VERR R2A VSS sky130_fd_pr__res_high_po_0p35 l=48 $ R2 = 10 units of 49 kOhm, about 490 kOhm
 xr22 R2A R2B VSS sky130_fd_pr__res_high_po_0p35 l=48
 xr23 R2B R2C VSS sky130_fd_pr__res_high_po_0p35 l=48
@@ -32,12 +58,12 @@ xr27 R2F R2G VSS sky130_fd_pr__res_high_po_0p35 l=48
 xr28 R2G R2H VSS sky130_fd_pr__res_high_po_0p35 l=48
 xr29 R2H R2I VSS sky130_fd_pr__res_high_po_0p35 l=48
 xr2a R2I C1T VSS sky130_fd_pr__res_high_po_0p35 l=48
-xc1 C1T X sky130_fd_pr__cap_mim_m3_1 w=145 l=145 $ C1 ~42 pF: zero at 7.6 kHz
-xc2 VERR X sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ C2 ~2.7 pF: pole at 120 kHz
+xc1 C1T X sky130_fd_pr__cap_mim_m3_1 w=145 l=145 $ C1 ~42 pF: zero R2 C1 at 7.7 kHz
+xc2 VERR X sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ C2 ~2.7 pF: pole at 128 kHz
 * bias
 xn0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IB diode
 xnt TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail 10 uA
-* first stage: large pair for offset (sigma ~1 mV), long L
+* first stage: large pair for offset, long L (sigma 3.0 mV over 10 samples, ea_ac at tt)
 xna O1 VFB TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ + input
 xnb M1 X TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ - input
 xpa O1 M1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, low-Vt: leaves the input pair 0.4 V of Vds at VDD = 1.62 V
