@@ -38,7 +38,8 @@
 * 12-30 kHz needs dI/dVERR within -0.50 to -1.51 A/V at every corner and load (PM 75-86 deg there); the
 * crossover is about 20 kHz per A/V, and the load hardly moves it (C_OUT dominates Z_out above 6 kHz).
 * bench/rectifier.sp at tt (schematic, ab_zcd extracted; Rin 49 kOhm, the divider and pair before their
-* widening): dI/dVERR -1.12 A/V, dI/dVOUT -0.87 A/V, pm_deg 79.6 at 23.1 kHz (42.4 deg at 93 kHz with Rin 6 kOhm).
+* widening): dI/dVERR -1.12 A/V, dI/dVOUT -0.87 A/V, pm_deg 79.6 at 23.1 kHz (with Rin 6 kOhm, CI's rectifier run
+* at tt of the release before: 42.4 deg at 93 kHz).
 .subckt ab_ea VOUT VREF RUN IB VDD VSS VERR
 * divider 5:2 of equal units (49 kOhm each, res_high_po 1.41 x 210 um: wide units, so the ratio's mismatch
 * stays a few mV at VOUT): VFB = VOUT * 2/7 = 1.2 V at 4.2 V
