@@ -6,20 +6,23 @@
 #   make test                      what CI runs: pytest, then signoff run on each configuration in signoff/
 #   make step | make startup | make ovp   runs outside CI, recorded in docs/outside_ci.md (the load step;
 #                                  start-up from an empty C_OUT; the OVP run of DR3)
-#   make presets CORNER=tt [SETTLE=24]  the rectifier bench's presets at a corner: the pll deck to tsweep (and
-#                                  SETTLE more periods in RUN at the corner's code, VREF and PH held), then
+#   make presets [CORNERS="tt ss_cold"]   the rectifier bench's whole-state presets: bench/snap.sp at each corner
+#                                  (from EN through the hand-off, then 16 periods at the corner's code), then
 #                                  tools/presets.py writes that corner's column of bench/rectifier_presets.spice
-#   make trim CORNER=tt            a rectifier run at a corner, then VERR's preset moved so that C_OUT's mean
-#                                  current is zero
+#                                  with the checksum of its sources
+#   make states                    the settled code-1 state at ss_cold (bench/snap_code.sp) for the code-0 case
+#   make cases [CORNER=tt]         the receiver's disturbance and bad-input cases (bench/case_*.sp), from the presets
+#   make trim [CORNERS=...]        a rectifier run at each corner, then VERR's preset moved to the zero of C_OUT's
+#                                  mean current
 SHELL := /bin/bash
 CONFIG := signoff/alert_bridge.toml
 BENCH ?= rectifier
 CORNER ?= tt
 JOBS ?= $(shell nproc)
-SETTLE ?= 0
+CORNERS ?= tt ss_cold ss_hot ff_cold
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim clean
+.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim states cases clean
 
 rectifier: layout
 	signoff sim $(CONFIG) rectifier --corner tt
@@ -58,17 +61,33 @@ ovp: layout
 	for corner in ss_hot ff_cold; do signoff sim bench/outside_ci.toml ovp --corner $$corner; done
 
 presets: layout
-	sed -e 's/ snap=0$$/ snap=1/' -e 's/ tend={tup+64\*tper}$$/ tend={tsweep+$(SETTLE)*tper}/' \
-	  -e 's/^.param tvref={tsweep} /.param tvref=1 /' -e 's/ code1=0 code2=7 tph1={tsweep} tph2={tup}$$/ code1={code} code2={code} tph1=1 tph2=1/' \
-	  bench/pll.sp > bench/presets_run.sp
-	grep -q ' snap=1$$' bench/presets_run.sp && grep -q ' tend={tsweep+$(SETTLE)\*tper}$$' bench/presets_run.sp
-	grep -q '^.param tvref=1 ' bench/presets_run.sp && grep -q ' tph1=1 tph2=1$$' bench/presets_run.sp
-	signoff sim bench/presets.toml snap --corner $(CORNER) --out build/presets/snap_$(CORNER)
-	python3 tools/presets.py build/presets/snap_$(CORNER)/spec/snap/$(CORNER) $(CORNER) --source "make presets CORNER=$(CORNER)"
+	for c in $(CORNERS); do \
+	  signoff sim bench/presets.toml snap --corner $$c --out build/presets/snap_$$c > build/presets_$$c.log 2>&1 & \
+	done; wait
+	for c in $(CORNERS); do \
+	  python3 tools/presets.py snap build/presets/snap_$$c/spec/snap/$$c $$c --source "make presets ($$c)" || exit 1; \
+	done
 
 trim: layout
-	signoff sim bench/presets.toml trim --corner $(CORNER) --out build/presets/trim_$(CORNER)
-	python3 tools/presets.py --trim build/presets/trim_$(CORNER)/spec/trim/$(CORNER) $(CORNER) --source "make trim CORNER=$(CORNER)"
+	for c in $(CORNERS); do \
+	  signoff sim bench/presets.toml trim --corner $$c --out build/presets/trim_$$c > build/trim_$$c.log 2>&1 & \
+	done; wait
+	for c in $(CORNERS); do \
+	  python3 tools/presets.py trim build/presets/trim_$$c/spec/trim/$$c $$c --source "make trim ($$c)" || exit 1; \
+	done
+
+# Outside CI: the settled code-1 state at ss_cold with the duty at its floor, for the code-0 case (DR19)
+states: layout
+	signoff sim bench/presets.toml snapcode --corner ss_cold --out build/presets/code1_ss_cold > build/code1_ss_cold.log 2>&1
+	python3 tools/presets.py snap build/presets/code1_ss_cold/spec/snapcode/ss_cold ss_cold \
+	  --out bench/code1_presets.spice --source "make states (ss_cold, code 1, VREF 1.3 V)"
+
+# Outside CI: the receiver's disturbance and bad-input cases at CORNER (bench/cases.toml), from the presets
+CASES ?= lockloss late early noref enlow tmode ph9
+cases: layout
+	for k in $(CASES); do \
+	  signoff sim bench/cases.toml $$k --corner $(CORNER) --out build/cases/$$k > build/cases_$$k.log 2>&1 & \
+	done; wait; grep -h "^[a-z_]* = " build/cases/*/spec/*/$(CORNER)/run.log
 
 clean:
 	rm -rf build

@@ -46,8 +46,7 @@ def test_settled_from_is_the_first_time_that_stays_inside():
 
 
 def _write_pll_log(folder, **override):
-    values = {"t_per": T, "t_sweep": 3e-6, "t_up": 4.5e-6, "t_end": 8e-6, "t_en": 20e-9, "v_dd": 1.8,
-              "code_pll": 3, **override}
+    values = {"t_per": T, "t_win": 3e-6, "t_end": 4e-6, "t_en": 20e-9, "v_dd": 1.8, "code_pll": 3, **override}
     text = "".join(f"{k:20s}=  {v:.6e}\n" for k, v in values.items())
     (folder / "run.log").write_text(text + "Total analysis time (seconds) = 45\n")
 
@@ -60,17 +59,14 @@ def test_pll_post_fails_without_its_files(tmp_path):
         pll_post.measure(tmp_path)   # no pll_edges.txt
 
 
-def _pll_waves(t, err_a=0.4e-9, err_b=-0.7e-9, step=2e-9):
-    """A synthetic pll run: RUN at 1 us (code 2), code 3 from 1.5 us, gear down at 2.5 us, the sweep
-    3, 2, 1, 0 from 3 us and 1 .. 7 from 4.5 us, 0.5 us a code; gate edges err_a / err_b off target;
-    the coil current's crossing steps by 'step' at RUN's rise."""
+def _pll_waves(t, err_a=0.4e-9, err_b=-0.7e-9, step=2e-9, t_settle=2.0e-6, code_end=3):
+    """A synthetic pll run: LOCK at 0.9 us, RUN at 1 us (code 2), code_end from 1.5 us to the end; gate
+    edges 3 ns late until t_settle, then err_a / err_b off target; the coil current's crossing steps by
+    'step' at RUN's rise."""
     vdd, vdrv = 1.8, 4.2
-    bounds = [(0, 1.5e-6, 2), (1.5e-6, 3.0e-6, 3), (3.0e-6, 3.5e-6, 2), (3.5e-6, 4.0e-6, 1), (4.0e-6, 4.5e-6, 0)]
-    bounds += [(4.5e-6 + (k - 1) * 0.5e-6, 4.5e-6 + k * 0.5e-6, k) for k in range(1, 8)]
-    code = np.zeros_like(t, dtype=int)
-    for a, b, k in bounds:
-        code[(t >= a) & (t < b)] = k
+    code = np.where(t < 1.5e-6, 2, code_end)
     zc_rise = np.arange(0.05e-6, t[-1], T)
+
     def pulses(rises, width, high):
         y = np.zeros_like(t)
         for r in rises:
@@ -78,44 +74,58 @@ def _pll_waves(t, err_a=0.4e-9, err_b=-0.7e-9, step=2e-9):
         return y
     code_at = lambda z: code[min(int(z / (t[1] - t[0])), len(t) - 1)]
     zr = zc_rise[zc_rise > 1.0e-6]
-    gna = vdrv - pulses(np.array([z + code_at(z) * T / 16 + err_a for z in zr]), 30e-9, vdrv)
-    gnb = vdrv - pulses(np.array([z + (code_at(z) + 8) * T / 16 + err_b for z in zr]), 30e-9, vdrv)
+    off = lambda z, e: 3e-9 if z < t_settle else e
+    gna = vdrv - pulses(np.array([z + code_at(z) * T / 16 + off(z, err_a) for z in zr]), 30e-9, vdrv)
+    gnb = vdrv - pulses(np.array([z + (code_at(z) + 8) * T / 16 + off(z, err_b) for z in zr]), 30e-9, vdrv)
     zc = pulses(zc_rise, T / 2, vdd)
     fb = pulses(zc_rise + 0.2e-9, T / 2, vdd)
     lock = np.where(t > 0.9e-6, vdd, 0.0)
     run = np.where(t > 1.0e-6, vdd, 0.0)
-    gear = np.where((t > 2.5e-6) & (t < 3.0e-6), 0.0, vdd)
     phr = [np.where((code >> bit) & 1, vdd, 0.0) for bit in range(3)]
     shift = np.where(t > 1.0e-6, step, 0.0)
     icoil = np.sin(2 * np.pi * (t - 0.05e-6 - shift) / T)
-    return np.column_stack([t, zc, gna, gnb, zc, fb, lock, run, np.full_like(t, vdrv), gear, *phr, icoil])
+    return np.column_stack([t, zc, gna, gnb, zc, fb, lock, run, np.full_like(t, vdrv), *phr, icoil])
 
 
 def test_pll_post_known_answer(tmp_path):
     _write_pll_log(tmp_path)
-    t = np.arange(0, 8e-6, 0.1e-9)
+    t = np.arange(0, 4e-6, 0.1e-9)
     np.savetxt(tmp_path / "pll_edges.txt", _pll_waves(t))
     out = pll_post.measure(tmp_path)
-    assert out["tap_err_ns"] == pytest.approx(0.7, abs=0.1)   # edges sit on a 0.1 ns grid
-    assert out["err_code0_a_ns"] == pytest.approx(0.4, abs=0.1)
-    assert out["err_code5_b_ns"] == pytest.approx(-0.7, abs=0.1)
-    assert out["tap_targets_seen"] == 16
-    assert out["locked"] == 1 and out["lock_drops"] == 0
-    assert out["lock_us"] == pytest.approx(2.48, abs=0.01)      # the gear's drop at the corner's code
+    assert out["win_err_ns"] == pytest.approx(0.7, abs=0.1)   # edges sit on a 0.1 ns grid
+    assert out["locked"] == 1 and out["lock_drops"] == 0 and out["run_drops"] == 0
+    # the first good edge: leg A's, 3 taps after the first ZC rise past 2.0 us (leg B's edge of the ZC rise
+    # before is still 3 ns late), less EN's 20 ns; LOCK came earlier
+    zr = np.arange(0.05e-6, 4e-6, T)
+    first = zr[zr >= 2.0e-6][0] + 3 * T / 16
+    assert out["lock_us"] == pytest.approx(1e6 * (first - 20e-9), abs=0.01)
     assert out["static_err_ns"] == pytest.approx(-0.15, abs=0.1)  # mean of +0.4 (A) and -0.7 (B)
     assert out["entry_step_ns"] == pytest.approx(2.0, abs=0.1)
     assert out["zc_edges_min"] == 1 and out["zc_edges_max"] == 1
-    assert out["cpu_s_per_us"] == pytest.approx(45 / 8)
+    assert out["cpu_s_per_us"] == pytest.approx(45 / 4)
 
 
 def test_pll_post_errors_keep_their_sign_either_leg(tmp_path):
     _write_pll_log(tmp_path)
-    t = np.arange(0, 8e-6, 0.1e-9)
+    t = np.arange(0, 4e-6, 0.1e-9)
     np.savetxt(tmp_path / "pll_edges.txt", _pll_waves(t, err_a=-1.3e-9, err_b=0.5e-9, step=-3e-9))
     out = pll_post.measure(tmp_path)
-    assert out["tap_err_ns"] == pytest.approx(1.3, abs=0.1)
-    assert out["err_code7_a_ns"] == pytest.approx(-1.3, abs=0.1)
+    assert out["win_err_ns"] == pytest.approx(1.3, abs=0.1)
+    assert out["static_err_ns"] == pytest.approx(-0.4, abs=0.1)
     assert out["entry_step_ns"] == pytest.approx(-3.0, abs=0.1)
+    np.savetxt(tmp_path / "pll_edges.txt", _pll_waves(t, err_a=0.5e-9, err_b=-1.3e-9))
+    assert pll_post.measure(tmp_path)["win_err_ns"] == pytest.approx(1.3, abs=0.1)   # the other leg worst
+
+
+def test_pll_post_no_lock_figure_off_the_code_or_outside_2ns(tmp_path):
+    _write_pll_log(tmp_path)
+    t = np.arange(0, 4e-6, 0.1e-9)
+    np.savetxt(tmp_path / "pll_edges.txt", _pll_waves(t, err_a=2.5e-9))   # leg A stays 2.5 ns off
+    out = pll_post.measure(tmp_path)
+    assert out["locked"] == 0 and "lock_us" not in out
+    np.savetxt(tmp_path / "pll_edges.txt", _pll_waves(t, code_end=4))     # the code never reaches 3
+    out = pll_post.measure(tmp_path)
+    assert out["locked"] == 0 and "lock_us" not in out and "win_err_ns" not in out
 
 
 def test_efficiency_known_answer_and_misses():
@@ -125,16 +135,33 @@ def test_efficiency_known_answer_and_misses():
     assert rectifier_post.efficiency(500.0, 0.0) == -1.0
 
 
-def test_regulated_vout_needs_the_bridge_to_hold_the_load():
+def test_zero_of_cout_current_interpolates_and_extrapolates():
+    # -3 mA at the preset, +5 mA 20 mV higher: the zero lies 3/8 of the way
+    x = rectifier_post.zero_fraction(-3.0, 5.0)
+    assert x == pytest.approx(0.375)
+    assert rectifier_post.zero_fraction(5.0, -3.0) == pytest.approx(0.625)   # either order
+    assert rectifier_post.at(x, 84.0, 88.0) == pytest.approx(85.5)
+    x = rectifier_post.zero_fraction(2.0, 1.0)     # beyond run 2: extrapolated
+    assert x == pytest.approx(2.0)
+    assert rectifier_post.at(x, 0.80, 0.82) == pytest.approx(0.84)
+    with pytest.raises(waves.MeasureError):
+        rectifier_post.zero_fraction(1.0, 1.0)     # runs alike: no zero
+
+
+def test_rest_vout_sign_and_scale():
     # V(X) 5.7 mV above VREF: the integrator rests 20 mV lower (x 3.5)
-    held, vout = rectifier_post.regulated_vout(4.21, 1.2057143, 1.2, icout_ma=0.5, duty=0.9)
-    assert held == 1 and vout == pytest.approx(4.19, abs=1e-4)
-    held, vout = rectifier_post.regulated_vout(4.21, 1.1942857, 1.2, icout_ma=-0.5, duty=0.9)
-    assert held == 1 and vout == pytest.approx(4.23, abs=1e-4)
-    assert rectifier_post.regulated_vout(4.2, 1.2, 1.2, icout_ma=1.5, duty=0.9) == (0, -1.0)
-    assert rectifier_post.regulated_vout(4.2, 1.2, 1.2, icout_ma=-1.5, duty=0.9) == (0, -1.0)
-    assert rectifier_post.regulated_vout(4.2, 1.2, 1.2, icout_ma=0.0, duty=0.5) == (0, -1.0)   # at the floor
-    assert rectifier_post.regulated_vout(4.2, 1.2, 1.2, icout_ma=0.0, duty=0.99) == (0, -1.0)  # at the ceiling
+    assert rectifier_post.rest_vout(4.21, 1.2057143, 1.2) == pytest.approx(4.19, abs=1e-4)
+    assert rectifier_post.rest_vout(4.21, 1.1942857, 1.2) == pytest.approx(4.23, abs=1e-4)
+
+
+def test_output_check_names_each_reason():
+    assert rectifier_post.output_check(0.4, 0.8, 0.8, 1.8) == ""
+    assert "steps" in rectifier_post.output_check(2.5, 0.8, 0.8, 1.8)
+    assert "steps" in rectifier_post.output_check(-2.5, 0.8, 0.8, 1.8)
+    assert "range" in rectifier_post.output_check(0.4, 0.05, 0.8, 1.8)
+    assert "range" in rectifier_post.output_check(0.4, 1.7, 0.8, 1.62)
+    assert "floor" in rectifier_post.output_check(0.4, 0.8, 0.5, 1.8)
+    assert "ceiling" in rectifier_post.output_check(0.4, 0.8, 0.99, 1.8)
 
 
 def _fundamental_integrals(phi_deg):
@@ -191,14 +218,14 @@ def test_read_ac_fails_on_missing_or_garbled(tmp_path):
         rectifier_post.read_ac(tmp_path / "ea_ac.txt")
 
 
-def test_pll_post_leaves_out_tap_error_when_targets_are_missing(tmp_path):
+def test_pll_post_leaves_out_lock_when_run_never_came(tmp_path):
     _write_pll_log(tmp_path)
-    t = np.arange(0, 8e-6, 0.1e-9)
+    t = np.arange(0, 4e-6, 0.1e-9)
     zc = np.where((t % T) < T / 2, 1.8, 0.0)
     flat = np.full_like(t, 4.2)          # gates never switch: RUN never came
     low = np.zeros_like(t)
-    cols = np.column_stack([t, zc, flat, flat, zc, zc, low, low, flat, flat, low, low, low, np.sin(t)])
+    cols = np.column_stack([t, zc, flat, flat, zc, zc, low, low, flat, low, low, low, np.sin(t)])
     np.savetxt(tmp_path / "pll_edges.txt", cols)
     out = pll_post.measure(tmp_path)
-    assert "tap_err_ns" not in out and out["tap_targets_seen"] == 0
+    assert "win_err_ns" not in out and out["lock_drops"] == -1
     assert out["locked"] == 0 and "lock_us" not in out   # no lock: no figure that could pass the row

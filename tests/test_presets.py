@@ -1,4 +1,5 @@
-"""Known answers for tools/presets.py: the snapshot instant, the EMF's phase, vtank0 and the table."""
+"""Known answers for tools/presets.py (the whole-state presets) and tools/waves.py's raw reader, and the
+check that the committed presets were made from the sources as they are."""
 import sys
 from pathlib import Path
 
@@ -10,80 +11,132 @@ import presets  # noqa: E402
 import waves  # noqa: E402
 
 T = 1 / 6.78e6
+NODES = ["v(e1)", "v(xrx.vctrl)", "v(m.xrx.x1.msky130_fd_pr__nfet_01v8#body)", "v(coil2)", "v(xrx.verr)",
+         "v(xrx.xea.c1t)", "v(xrx.xea.x)", "v(voutb)", "v(vcout)", "v(vout)", "v(vdrv)"]
+CURRENTS = ["i(lrx)", "i(lpac1)", "i(vmac1)"]
 
 
-def _state(folder, phi_used=30.0, zero=0.3 * T):
-    """Coil current rising through zero at zero + k T; e1 = 5 V, e4 = -16 V; VERR 1.1 V."""
-    t = np.arange(0, 5 * T, 0.1e-9)
-    i = np.sin(2 * np.pi * (t - zero) / T)
-    cols = [t, i, np.full_like(t, 5.0), np.full_like(t, -16.0), np.full_like(t, 1.1), 0.7 + 0.01 * t / T]
-    names = ["time", "i(vmac1)", "v(e1)", "v(e4)", "v(xrx.verr)", "v(xrx.vctrl)"]
-    np.savetxt(folder / "state.txt", np.column_stack(cols), header=" ".join(names), comments="")
-    (folder / "run.log").write_text(f"phi_used = {phi_used}\n")
+def write_raw(path, time, columns, names, kinds, points=None):
+    """An ngspice binary raw file: the header, then each point's values as little-endian doubles."""
+    count = len(names) + 1
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {count}", f"No. Points: {len(time) if points is None else points}", "Variables:",
+             "\t0\ttime\ttime"]
+    lines += [f"\t{i + 1}\t{name}\t{kind}" for i, (name, kind) in enumerate(zip(names, kinds))]
+    data = np.column_stack([time] + columns).astype("<f8")
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data.tobytes())
 
 
-def test_snapshot_at_the_last_upward_zero(tmp_path):
-    _state(tmp_path)
-    data, names = presets.read_state(tmp_path / "state.txt")
-    t_star, values = presets.snapshot(data, names, before=4.5 * T)
-    assert t_star == pytest.approx(4.3 * T, abs=0.02e-9)       # not 4.8 T (a downward zero), not after 'before'
-    assert values["v(xrx.vctrl)"] == pytest.approx(0.7 + 0.043, abs=1e-4)
-    new = presets.presets(values, t_star, phi_used=30.0, verr_shift=0.005)
+def _snap(folder, phi_used=30.0, t_end=4.3 * T):
+    """Three points ending at t_end; each node's value is its index + 0.5 at the end, 9 before."""
+    folder.mkdir(exist_ok=True)
+    time = np.array([t_end - 2e-9, t_end - 1e-9, t_end])
+    names = NODES + CURRENTS
+    columns = [np.array([9.0, 9.0, i + 0.5]) for i in range(len(names))]
+    write_raw(folder / "snap.raw", time, columns, names, ["voltage"] * len(NODES) + ["current"] * len(CURRENTS))
+    (folder / "run.log").write_text(f"phi_used            =  {phi_used:.6e}\nt_snap = {t_end:.9e}\n")
+
+
+def _tree(root):
+    """A source tree for the checksum: one netlist and the fixture."""
+    (root / "ip").mkdir(parents=True, exist_ok=True)
+    (root / "bench").mkdir(exist_ok=True)
+    (root / "ip" / "ab_x.spice").write_text(".subckt ab_x a\n.ends\n")
+    (root / "bench" / "fixture.spice").write_text("* fixture\n")
+
+
+def test_raw_reader_known_answer_and_garbled(tmp_path):
+    _snap(tmp_path)
+    values, names, kinds = waves.read_raw(tmp_path / "snap.raw")
+    assert names[0] == "time" and kinds[0] == "time" and kinds[-1] == "current"
+    assert values["v(xrx.vctrl)"][-1] == pytest.approx(1.5) and values["v(xrx.vctrl)"][0] == pytest.approx(9.0)
+    with pytest.raises(waves.MeasureError):
+        waves.read_raw(tmp_path / "none.raw")
+    (tmp_path / "bad.raw").write_bytes((tmp_path / "snap.raw").read_bytes()[:-16])   # cut short
+    with pytest.raises(waves.MeasureError):
+        waves.read_raw(tmp_path / "bad.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 1\n")                    # an ascii raw file
+    with pytest.raises(waves.MeasureError):
+        waves.read_raw(tmp_path / "text.raw")
+
+
+def test_whole_state_of_the_last_point(tmp_path):
+    _snap(tmp_path)
+    values, names, kinds = waves.read_raw(tmp_path / "snap.raw")
+    t_s, point, kind_of = presets.snapshot(values, names, kinds)
+    assert t_s == pytest.approx(4.3 * T)
+    state = presets.whole_state(point, kind_of, t_s, phi_used=30.0)
     # the EMF's phase moves 360 deg a period: 30 + 4.3 * 360 = 1578 = 138 deg (mod 360)
-    assert new["phi_emf"] == pytest.approx(138.0, abs=0.1)
-    assert new["vtank0"] == pytest.approx(21.0)                 # e1 - e4, not e4 - e1
-    assert new["p_verr"] == pytest.approx(1.105)                # moved by --verr
-    assert "v(xrx.verr)" not in new
-    assert "i(vmac1)" not in new and "v(e1)" not in new
+    assert state["phi_emf"] == pytest.approx(138.0, abs=1e-6)
+    assert state["v(xrx.vctrl)"] == pytest.approx(1.5)                 # the last point, not an earlier one
+    assert state["il_lrx"] == pytest.approx(11.5) and state["il_lpac1"] == pytest.approx(12.5)
+    assert state["p_verr"] == pytest.approx(4.5) and state["p_vdrv"] == pytest.approx(10.5)
+    assert "v(xrx.verr)" not in state and "i(vmac1)" not in state and "il_vmac1" not in state
+    assert "v(coil2)" not in state                                     # no diagonal: follows the sources
+    assert not any(key.startswith("v(m.") for key in state)            # a device's internal node
+    t_at, point_at, _ = presets.snapshot(values, names, kinds, at=4.3 * T - 1.5e-9)
+    assert t_at == pytest.approx(4.3 * T - 2e-9) and point_at["v(xrx.vctrl)"] == pytest.approx(9.0)
+    with pytest.raises(waves.MeasureError):
+        presets.snapshot(values, names, kinds, at=0.0)                  # before the first point
 
 
-def test_table_keeps_the_other_corners(tmp_path):
-    out = tmp_path / "p.spice"
-    _state(tmp_path)
-    assert presets.main([str(tmp_path), "ss_hot", "--out", str(out)]) == 0
-    text = out.read_text()
-    assert "column ss_hot: generated" in text and "column tt: copied" in text
-    table, made = presets.read_table(out)
-    assert made == [False, False, True, False]
-    _state(tmp_path, phi_used=60.0)
-    assert presets.main([str(tmp_path), "tt", "--out", str(out)]) == 0
-    table, made = presets.read_table(out)
+def test_table_keeps_the_other_corners_and_their_checksums(tmp_path):
+    root, out = tmp_path / "root", tmp_path / "p.spice"
+    _tree(root)
+    _snap(tmp_path / "a")
+    assert presets.main(["snap", str(tmp_path / "a"), "ss_hot", "--out", str(out), "--root", str(root)]) == 0
+    table, made, sums, sources = presets.read_table(out)
+    assert made == [False, False, True, False] and sums[2] == presets.checksum(root)
+    assert "column tt: not generated" in out.read_text()
+    _snap(tmp_path / "b", phi_used=60.0)
+    assert presets.main(["snap", str(tmp_path / "b"), "tt", "--out", str(out), "--root", str(root)]) == 0
+    table, made, sums, sources = presets.read_table(out)
     assert made == [True, False, True, False]
-    tt, ss_hot = table["phi_emf"][0], table["phi_emf"][2]
-    assert (tt - ss_hot) % 360 == pytest.approx(30.0, abs=0.1)   # each column from its own run
-    assert ".param p_verr={sel(" in out.read_text() and ".ic v(xrx.vctrl)={sel(" in out.read_text()
+    assert (table["phi_emf"][0] - table["phi_emf"][2]) % 360 == pytest.approx(30.0, abs=1e-6)
+    assert ".param il_lrx={sel(" in out.read_text() and ".ic v(xrx.vctrl)={sel(" in out.read_text()
 
 
-def test_missing_or_garbled_state_fails(tmp_path):
-    with pytest.raises(waves.MeasureError):
-        presets.read_state(tmp_path / "state.txt")
-    (tmp_path / "state.txt").write_text("time i(vmac1)\n0 1\n1e-9 nonsense\n")
-    with pytest.raises(waves.MeasureError):
-        presets.read_state(tmp_path / "state.txt")
-    t = np.arange(0, 2 * T, 0.1e-9)
-    np.savetxt(tmp_path / "state.txt", np.column_stack([t, np.ones_like(t)]), header="time i(vmac1)",
-               comments="")
-    data, names = presets.read_state(tmp_path / "state.txt")
-    with pytest.raises(waves.MeasureError):   # the current never crosses zero
-        presets.snapshot(data, names, before=2 * T)
+def test_check_fails_on_a_missing_or_stale_column(tmp_path):
+    root, out = tmp_path / "root", tmp_path / "p.spice"
+    _tree(root)
+    for corner in presets.CORNERS[:3]:
+        _snap(tmp_path / corner)
+        presets.main(["snap", str(tmp_path / corner), corner, "--out", str(out), "--root", str(root)])
+    assert presets.main(["check", "--out", str(out), "--root", str(root)]) == 1     # ff_cold missing
+    _snap(tmp_path / "ff")
+    presets.main(["snap", str(tmp_path / "ff"), "ff_cold", "--out", str(out), "--root", str(root)])
+    assert presets.main(["check", "--out", str(out), "--root", str(root)]) == 0
+    (root / "ip" / "ab_x.spice").write_text(".subckt ab_x a b\n.ends\n")             # a netlist changed
+    assert presets.main(["check", "--out", str(out), "--root", str(root)]) == 1
+    assert presets.main(["check", "--out", str(tmp_path / "none.spice"), "--root", str(root)]) == 1
+    assert presets.main(["check", "--out", str(out), "--root", str(root), "--corners", "tt"]) == 1
 
 
-def test_trim_moves_verr_against_the_surplus(tmp_path):
-    out = tmp_path / "p.spice"
-    _state(tmp_path)
-    assert presets.main([str(tmp_path), "tt", "--out", str(out)]) == 0
+def test_trim_moves_verr_to_the_zero_either_way(tmp_path):
+    root, out = tmp_path / "root", tmp_path / "p.spice"
+    _tree(root)
+    _snap(tmp_path / "a")
+    presets.main(["snap", str(tmp_path / "a"), "tt", "--out", str(out), "--root", str(root)])
     before = presets.read_table(out)[0]["p_verr"][0]
-    # dI/dVERR = -0.2 A/V; C_OUT charging at 2 mA: VERR must rise by 10 mV (a longer pulse, less current)
-    log = ("idel1_ma = 100\nvout1_v = 4.2\nverr1_v = 1.1\nidel2_ma = 96\nvout2_v = 4.2\nverr2_v = 1.12\n"
-           "idel3_ma = 98.8\nvout3_v = 4.22\nverr3_v = 1.105\nicout_ma = 2\n")
     rect = tmp_path / "rect"
     rect.mkdir()
-    (rect / "run.log").write_text(log)
-    assert presets.main(["--trim", str(rect), "tt", "--out", str(out)]) == 0
-    after = presets.read_table(out)[0]["p_verr"][0]
-    assert after - before == pytest.approx(0.010, abs=1e-6)
-    (rect / "run.log").write_text(log.replace("icout_ma = 2", "icout_ma = -2"))
-    assert presets.main(["--trim", str(rect), "tt", "--out", str(out)]) == 0
-    assert presets.read_table(out)[0]["p_verr"][0] == pytest.approx(before, abs=1e-6)
+    # C_OUT +2 mA at 1.10 V, -6 mA at 1.12 V: the zero lies a quarter of the step up, +5 mV
+    (rect / "run.log").write_text("icout_ma_r1 = 2\nverr_avg_v_r1 = 1.10\nicout_ma_r2 = -6\nverr_avg_v_r2 = 1.12\n")
+    assert presets.main(["trim", str(rect), "tt", "--out", str(out), "--root", str(root)]) == 0
+    table = presets.read_table(out)[0]
+    assert table["p_verr"][0] - before == pytest.approx(0.005, abs=1e-9)
+    assert table["p_c1t"][0] - 5.5 == pytest.approx(0.005, abs=1e-9)          # C1's plate moves with VERR
+    (rect / "run.log").write_text("icout_ma_r1 = -6\nverr_avg_v_r1 = 1.10\nicout_ma_r2 = 2\nverr_avg_v_r2 = 1.12\n")
+    assert presets.main(["trim", str(rect), "tt", "--out", str(out), "--root", str(root)]) == 0
+    assert presets.read_table(out)[0]["p_verr"][0] - before == pytest.approx(0.020, abs=1e-9)   # +15 mV more
     with pytest.raises(waves.MeasureError):   # a corner never generated cannot be trimmed
-        presets.main(["--trim", str(rect), "ss_cold", "--out", str(out)])
+        presets.main(["trim", str(rect), "ss_cold", "--out", str(out), "--root", str(root)])
+
+
+def test_committed_presets_are_fresh():
+    """bench/rectifier_presets.spice: every corner's column made from the sources as they are (make presets
+    remakes them after a change to ip/, the layout script, the fixture or the decks); likewise the settled
+    code-1 state at ss_cold of bench/code1_presets.spice (make states)."""
+    assert presets.main(["check"]) == 0
+    assert presets.main(["check", "--out", str(presets.ROOT / "bench" / "code1_presets.spice"),
+                         "--corners", "ss_cold"]) == 0

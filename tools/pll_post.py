@@ -1,11 +1,11 @@
-"""After the pll deck: lock and pull-in times, the crossing's step at RUN entry, static and tap errors,
-lock drops and ZC edges per period.
+"""After the pll deck: lock and pull-in times, the crossing's step at RUN entry, the settled window's
+static and worst errors, lock and RUN drops and ZC edges per period.
 
-Reads run.log (the deck's times) and pll_edges.txt (ZC, GNA, GNB, REF, FB, LOCK, RUN, VDRV, GEAR, the
-code register PHR0..2 and the coil current on a uniform grid) in $SIGNOFF_DIR, or the folder given as the
-first argument. Definitions are in bench/pll.sp's header. A lock that never happens leaves lock_us
-unprinted (the row then misses), with locked = 0; likewise pullin_us, and tap_err_ns when a code's
-edges are missing.
+Reads run.log (the deck's times) and pll_edges.txt (ZC, GNA, GNB, REF, FB, LOCK, RUN, VDRV, the code
+register PHR0..2 and the coil current on a uniform grid) in $SIGNOFF_DIR, or the folder given as the first
+argument. Definitions are in bench/pll.sp's header. A lock that never happens leaves lock_us unprinted
+(the row then misses), with locked = 0; likewise pullin_us, and the window's errors when the code is not
+the corner's there.
 """
 import os
 import sys
@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
 
-NAMES = ["zc", "gna", "gnb", "ref", "fb", "lock", "run", "vdrv", "gear", "phr0", "phr1", "phr2", "icoil"]
+NAMES = ["zc", "gna", "gnb", "ref", "fb", "lock", "run", "vdrv", "phr0", "phr1", "phr2", "icoil"]
 TOLERANCE = 2e-9
 GATE_HOLD = 3e-9
 
@@ -75,8 +75,8 @@ def entry_step(crossings, t_run, per):
 def measure(folder):
     folder = Path(folder)
     log = folder / "run.log"
-    p = waves.log_values(log, ["t_per", "t_sweep", "t_up", "t_end", "t_en", "v_dd", "code_pll"])
-    per, half = p["t_per"], p["v_dd"] / 2
+    p = waves.log_values(log, ["t_per", "t_win", "t_end", "t_en", "v_dd", "code_pll"])
+    per, half, end = p["t_per"], p["v_dd"] / 2, p["t_end"]
     d = waves.read_wrdata(folder / "pll_edges.txt", NAMES)
     t = d["time"]
     zc = waves.crossings(t, d["zc"], half, "rise")
@@ -89,72 +89,58 @@ def measure(folder):
     run_rise = waves.crossings(t, d["run"], half, "rise")
     lock_rise = waves.crossings(t, d["lock"], half, "rise")
     code = (d["phr0"] > half) * 1 + (d["phr1"] > half) * 2 + (d["phr2"] > half) * 4
-    out = {}
-    sweep = p["t_sweep"]
     corner_code = int(round(p["code_pll"]))
+    out = {}
 
-    def errors_of(falls_a, falls_b, k):
-        ea = edge_errors(falls_a, zc, k * per / 16) if len(falls_a) else np.array([])
-        eb = edge_errors(falls_b, zc, (k + 8) * per / 16) if len(falls_b) else np.array([])
-        return ea, eb
+    def errors_at(start, stop):
+        """(fall times, signed errors) of both legs' gate falls in [start, stop) at the corner's code."""
+        a = gna[(gna >= start) & (gna < stop)]
+        b = gnb[(gnb >= start) & (gnb < stop)]
+        falls = np.sort(np.concatenate([a, b]))
+        target = np.where(np.isin(falls, a), corner_code * per / 16, (corner_code + 8) * per / 16)
+        return falls, np.array([edge_errors(np.array([f]), zc, tg)[0] for f, tg in zip(falls, target)])
 
-    # lock: RUN, the code at the corner's code, the gear dropped, every edge up to tsweep within 2 ns
-    stretches = [s for s in code_intervals(t, code) if s[1] < sweep]
-    locked = len(run_rise) > 0 and stretches and stretches[-1][0] == corner_code
-    settled = None
-    if locked:
-        start = max(run_rise[0], stretches[-1][1])
-        gear_fall = waves.crossings(t, d["gear"], half, "fall")
-        gear_fall = gear_fall[(gear_fall > run_rise[0]) & (gear_fall < sweep)]
-        falls = np.sort(np.concatenate([gna[(gna > start) & (gna < sweep)], gnb[(gnb > start) & (gnb < sweep)]]))
-        if len(falls) and len(gear_fall):
-            target = np.where(np.isin(falls, gna), corner_code * per / 16, (corner_code + 8) * per / 16)
-            e = np.array([edge_errors(np.array([f]), zc, tg)[0] for f, tg in zip(falls, target)])
-            settled = settled_from(falls, e, TOLERANCE, sweep)
-            if settled is not None:
-                out["lock_us"] = 1e6 * (max(settled, gear_fall[0], lock_rise[0] if len(lock_rise) else np.inf)
-                                        - p["t_en"])
-                last = falls[falls > sweep - 4 * per]
-                out["static_err_ns"] = 1e9 * float(np.mean(e[-len(last):])) if len(last) else float("nan")
+    # lock: RUN, the code at the corner's code to the end, LOCK, and every edge from some time on within 2 ns
+    last = code_intervals(t, code)[-1]
+    at_code = len(run_rise) > 0 and last[0] == corner_code and last[1] >= run_rise[0]
+    if at_code and len(lock_rise):
+        falls, e = errors_at(last[1], end)
+        settled = settled_from(falls, e, TOLERANCE, end) if len(falls) else None
+        # settled means at least the last 4 periods inside: an edge inside at the very end proves nothing
+        if settled is not None and settled <= end - 4 * per:
+            out["lock_us"] = 1e6 * (max(settled, lock_rise[0]) - p["t_en"])
     out["locked"] = int("lock_us" in out)
-    # pull-in: REF/FB within T/8 up to tsweep
-    pulled = None
+    # the settled window: static error (mean over its last 4 periods) and the worst edge of either leg
+    if at_code and last[1] <= p["t_win"]:
+        falls, e = errors_at(p["t_win"], end)
+        if len(falls):
+            out["win_err_ns"] = 1e9 * abs(worst_abs(e))
+            late = falls >= end - 4 * per
+            if np.any(late):
+                out["static_err_ns"] = 1e9 * float(np.mean(e[late]))
+    # pull-in: REF/FB within T/8 to the end
     if len(ref) and len(fb):
-        pair = edge_errors(fb[fb < sweep], ref, 0.0)
-        pulled = settled_from(fb[fb < sweep], pair, per / 8, sweep)
-    if pulled is not None:
-        out["pullin_us"] = 1e6 * (pulled - p["t_en"])
+        pair = edge_errors(fb, ref, 0.0)
+        pulled = settled_from(fb, pair, per / 8, end)
+        if pulled is not None:
+            out["pullin_us"] = 1e6 * (pulled - p["t_en"])
     # the coil current's crossing at RUN's rise (DR11)
     if len(run_rise):
         icoil_up = waves.crossings(t, d["icoil"], 0.0, "rise")
         out["entry_step_ns"] = 1e9 * entry_step(icoil_up, run_rise[0], per)
-    # the sweep: each code's last 2 periods, after tsweep
-    errors = []
-    for k in range(8):
-        held = [s for s in code_intervals(t, code) if s[0] == k and s[2] > sweep]
-        if not held:
-            continue
-        end = held[-1][2]
-        window = lambda f: f[(f >= max(held[-1][1], end - 2 * per)) & (f < end)]
-        ea, eb = errors_of(window(gna), window(gnb), k)
-        for leg, e in (("a", ea), ("b", eb)):
-            if len(e):
-                errors.append(worst_abs(e))
-                out[f"err_code{k}_{leg}_ns"] = 1e9 * worst_abs(e)
-    out["tap_targets_seen"] = len(errors)
-    if len(errors) == 16:
-        out["tap_err_ns"] = 1e9 * abs(worst_abs(errors))
-    if len(run_rise):
         out["lock_drops"] = int(np.sum(waves.crossings(t, d["lock"], half, "fall") > run_rise[0]))
+        out["run_drops"] = int(np.sum(waves.crossings(t, d["run"], half, "fall") > run_rise[0]))
         first = zc[zc > run_rise[0]]
         if len(first) == 0:
             raise waves.MeasureError("no ZC edge after RUN")
         edges = np.arange(first[0] - per / 2, t[-1] - per, per)
+        if len(edges) < 2:
+            raise waves.MeasureError("RUN came less than two periods before the end")
         counts = np.histogram(zc, bins=edges)[0]
         out["zc_edges_min"], out["zc_edges_max"] = int(counts.min()), int(counts.max())
     else:
         out["lock_drops"] = -1
-    out["cpu_s_per_us"] = waves.analysis_seconds(log) / (p["t_end"] * 1e6)
+    out["cpu_s_per_us"] = waves.analysis_seconds(log) / (end * 1e6)
     return out
 
 

@@ -1,22 +1,32 @@
-"""Presets of the rectifier bench: the state of a settled run at an upward zero of the coil current.
+"""Presets of the rectifier bench: the whole state of a settled receiver, one column a corner.
 
-usage: python3 tools/presets.py RUN_FOLDER CORNER [--before T] [--verr DV] [--out FILE]
-       python3 tools/presets.py --trim RECTIFIER_FOLDER CORNER [--out FILE]
+usage: python3 tools/presets.py snap RUN_FOLDER CORNER [--at T] [--source S] [--out FILE]
+       python3 tools/presets.py trim RECTIFIER_FOLDER CORNER [--source S] [--out FILE]
+       python3 tools/presets.py check [--out FILE] [--corners C ...]
 
-Reads RUN_FOLDER/state.txt (wrdata with wr_vecnames: the coil current i(vmac1), e1, e4 and the state
-nodes) and RUN_FOLDER/run.log (the EMF phase phi_used the run had at t = 0). At t*, the last upward zero
-of the coil current before T (default: one period before the end), it takes:
-  phi_emf   the EMF's phase at t* (so that the deck's t = 0 is that instant)
-  vtank0    v(e1) - v(e4) at t* (fixture.spice: the operating point then carries no coil current)
-  .ic       every other state node's voltage at t*
---verr DV moves the EA's two integrating nodes (VERR and C1's far plate) by DV: the step that tools/
-rectifier_post.py computes from the modulator gain so that C_OUT's mean current is zero.
---trim reads a rectifier run's log instead (its three transient runs) and moves only VERR and C1's node of
-the corner's column by -icout / (dI/dVERR), the step that brings C_OUT's mean current to zero.
-The values go into one column (the corner's) of bench/rectifier_presets.spice (or --out), keeping the
-other corners' columns; a corner never generated takes the first generated column and is marked so.
+snap reads RUN_FOLDER/snap.raw (ngspice's binary raw file of a run that saved every vector around the
+snapshot: bench/snap.sp, bench/snap_code.sp) and RUN_FOLDER/run.log (phi_used, the EMF's phase at t = 0 of
+that run, and t_snap). At the snapshot instant t_s (the raw file's last point at or before --at T, or
+else t_snap, or else its last point) it takes:
+  phi_emf          the EMF's phase at t_s, so that the next run's t = 0 is that instant
+  il_<inductor>    every inductor's current (the fixture's coil and pins), for their ic= under uic
+  p_verr p_c1t p_x the EA's output, its integrating capacitor's far plate and its inverting node
+  p_voutb p_vcout p_vout p_vdrv   the output nodes (bench/run_state.spice adds the rectifier's
+                   perturbations to these seven)
+  .ic v(node)      every other node's voltage (the devices' internal body nodes, which .ic cannot
+                   name, are left to the first step)
+so that a run started from it with uic goes on where the snapshot was taken (DR21).
+trim reads a rectifier run's log (its runs 1 and 2, at VERR's preset and 20 mV above it) and moves the
+corner's p_verr and p_c1t by the step that brings C_OUT's mean current to zero (tools/rectifier_post.py's
+interpolation).
+check recomputes the checksum of the files the presets are made from (SOURCES) and fails (exit 1) when a
+corner's column (of --corners, all four by default) is missing or was made from other files: a stale
+preset.
+The values go into one column (the corner's) of bench/rectifier_presets.spice (or --out), keeping the other
+corners' columns, each with its checksum and the run it came from.
 """
 import argparse
+import hashlib
 import re
 import sys
 from pathlib import Path
@@ -28,165 +38,172 @@ import waves  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 F0 = 6.78e6
-TPER = 1 / F0
-OUT = Path(__file__).resolve().parent.parent / "bench" / "rectifier_presets.spice"
-SHIFTED = ("p_verr",)
-# VERR is written as the parameter p_verr: bench/run_state.spice presets VERR and C1's far plate to it (the EA
-# at rest, no current in R2) and X to VREF, with the deck's perturbations
-VERR = "v(xrx.verr)"
-# read for t* and vtank0, or set by the deck itself (VOUT, the latches and the code): never preset here
-NOT_PRESET = {"i(vmac1)", "v(e1)", "v(coil1)", "v(coil2)", "v(voutb)", "v(lock)", "v(xrx.run)", "v(xrx.gear)",
-              "v(xrx.phr0)", "v(xrx.phr1)", "v(xrx.phr2)", "v(xrx.xea.c1t)", "v(xrx.xea.x)"}
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "bench" / "rectifier_presets.spice"
+# what a column is made from: the netlists (ab_zcd through its layout script), the fixture, the receiver's
+# bench wiring, the snapshot deck and the rectifier deck that trims and reads it
+SOURCES = ["ip/*.spice", "layout/ab_zcd.tcl", "bench/fixture.spice", "bench/receiver.spice",
+           "bench/from_en.spice", "bench/snap.sp", "bench/snap_code.sp", "bench/rectifier.sp",
+           "bench/run_state.spice"]
+# nodes that bench/run_state.spice presets itself, with the rectifier's perturbations
+PARAM_NODES = {"v(xrx.verr)": "p_verr", "v(xrx.xea.c1t)": "p_c1t", "v(xrx.xea.x)": "p_x",
+               "v(voutb)": "p_voutb", "v(vcout)": "p_vcout", "v(vout)": "p_vout", "v(vdrv)": "p_vdrv"}
+TRIMMED = ("p_verr", "p_c1t")
+# bench nodes that touch only voltage sources and inductors (no diagonal element in the matrix, which KLU
+# cannot give an .ic): their voltages follow from the sources and need no preset
+NO_DIAGONAL = {"v(coil2)", "v(e0)", "v(ma1)", "v(ma2)", "v(mvo)", "v(mvd)", "v(mpg)", "v(vrefb)", "v(vddb)", "v(eaacx)"}
 
 
-def read_state(path):
-    """wrdata with a header line of vector names (wr_vecnames, wr_singlescale)."""
-    path = Path(path)
-    if not path.is_file():
-        raise waves.MeasureError(f"{path}: no such file")
-    with path.open() as handle:
-        header = handle.readline().split()
-    if len(header) < 2 or header[0].lower() != "time":
-        raise waves.MeasureError(f"{path}: no header of vector names")
-    names = [name.lower() for name in header[1:]]
-    data = waves.read_wrdata(path, names)
-    return data, names
+def checksum(root=ROOT, sources=SOURCES):
+    """sha256 (first 16 hex digits) of the source files' paths and contents, in a fixed order."""
+    digest = hashlib.sha256()
+    files = sorted({path for pattern in sources for path in Path(root).glob(pattern)})
+    if not files:
+        raise waves.MeasureError(f"{root}: none of the preset sources exist")
+    for path in files:
+        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:16]
 
 
-def snapshot(data, names, before):
-    """t*: the last upward zero of i(vmac1) before 'before'; every vector's value there."""
-    if "i(vmac1)" not in names:
-        raise waves.MeasureError("the state has no coil current i(vmac1)")
-    time = data["time"]
-    zeros = waves.crossings(time, data["i(vmac1)"], 0.0, "rise")
-    zeros = zeros[zeros < before]
-    if len(zeros) == 0:
-        raise waves.MeasureError(f"no upward zero of the coil current before {before:g} s")
-    t_star = zeros[-1]
-    return t_star, {name: float(np.interp(t_star, time, data[name])) for name in names}
+def snapshot(values, names, kinds, at=None):
+    """(t_s, {name: value}) at the raw file's last point, or its last point at or before 'at'."""
+    time = values.get("time")
+    if time is None or names[0] != "time":
+        raise waves.MeasureError("the raw file's scale is not time")
+    if np.any(np.diff(time) <= 0):
+        raise waves.MeasureError("time does not increase in the raw file")
+    index = len(time) - 1 if at is None else int(np.searchsorted(time, at, side="right")) - 1
+    if index < 0:
+        raise waves.MeasureError(f"no point at or before {at:g} s")
+    return float(time[index]), {n: float(values[n][index]) for n, k in zip(names, kinds) if n != "time"}, \
+        dict(zip(names, kinds))
 
 
-def presets(values, t_star, phi_used, verr_shift):
-    """The deck's values: phi_emf, vtank0 and the .ic node voltages, by node name."""
-    for need in ("v(e1)", "v(e4)"):
-        if need not in values:
-            raise waves.MeasureError(f"the state has no {need}")
-    out = {"phi_emf": (phi_used + 360.0 * F0 * t_star) % 360.0,
-           "vtank0": values["v(e1)"] - values["v(e4)"]}
-    for name, value in values.items():
-        if name in NOT_PRESET or not name.startswith("v("):
-            continue
-        if name == VERR:
-            out["p_verr"] = value + verr_shift
-        else:
-            out[name] = value
+def whole_state(point, kinds, t_s, phi_used):
+    """The deck's values, by key: phi_emf, il_<inductor>, the p_ parameters and v(node) for the .ic."""
+    if "v(e1)" not in point or "i(lrx)" not in point:
+        raise waves.MeasureError("the raw file lacks the fixture's nodes (v(e1), i(lrx)): not a receiver run")
+    out = {"phi_emf": (phi_used + 360.0 * F0 * t_s) % 360.0}
+    for name, value in point.items():
+        if kinds[name] == "current":
+            m = re.fullmatch(r"i\((l\w+)\)", name)
+            if m:
+                out[f"il_{m[1]}"] = value
+        elif kinds[name] == "voltage":
+            if name in NO_DIAGONAL:
+                continue
+            if name.startswith("v(m."):
+                # a device's internal node (BSIM4's body network): .ic cannot name it; under uic the
+                # device takes its junctions from its terminals' voltages, and the first step solves it
+                continue
+            if not re.fullmatch(r"v\(.+\)", name):
+                raise waves.MeasureError(f"unexpected voltage name {name!r}")
+            out[PARAM_NODES.get(name, name)] = value
+    missing = [p for p in PARAM_NODES.values() if p not in out]
+    if missing:
+        raise waves.MeasureError(f"the raw file lacks {', '.join(missing)}")
     return out
 
 
 def read_table(path):
-    """Columns already in the presets file: {key: [four values or None]}, and which were generated."""
-    table, made = {}, [False] * 4
+    """Columns already in the presets file: ({key: [four values]}, [generated?] * 4, [checksum] * 4,
+    [source] * 4)."""
+    table, made, sums, sources = {}, [False] * 4, [""] * 4, [""] * 4
     if not Path(path).is_file():
-        return table, made
+        return table, made, sums, sources
     for line in Path(path).read_text().splitlines():
-        m = re.match(r"^\* column (\w+): (generated|copied)", line)
+        m = re.match(r"^\* column (\w+): checksum ([0-9a-f]{16}); generated from (.*)$", line)
         if m and m[1] in CORNERS:
-            made[CORNERS.index(m[1])] = m[2] == "generated"
-        m = re.match(r"^\.(?:param (\w+)|ic (v\([^)]*\)))=\{sel\(([^)]*)\)[^}]*\}", line)
+            i = CORNERS.index(m[1])
+            made[i], sums[i], sources[i] = True, m[2], m[3]
+            continue
+        m = re.match(r"^\.(?:param (\w+)|ic (v\(.*\)))=\{sel\(([^)]*)\)\}$", line)
         if m:
-            key = m[1] or m[2].lower()
+            key = m[1] or m[2]
             numbers = [float(x) for x in m[3].split(",")]
             if len(numbers) != 4:
                 raise waves.MeasureError(f"{path}: {key} has {len(numbers)} columns")
             table[key] = numbers
-    return table, made
+    return table, made, sums, sources
 
 
-def write_table(path, table, made, sources):
+def write_table(path, table, made, sums, sources):
+    if not any(made):
+        raise waves.MeasureError("no column to write")
     first = made.index(True)
-    lines = ["* Rectifier bench presets: the state of a settled run at an upward zero of the coil current, one",
-             "* column a corner (tt, ss_cold, ss_hot, ff_cold). Generated by tools/presets.py; do not edit.",
-             "* Each column names the run it came from."]
+    lines = ["* Rectifier bench presets: the whole state of a settled receiver (every node's voltage, the",
+             "* inductors' currents, the EMF's phase), one column a corner (tt, ss_cold, ss_hot, ff_cold).",
+             "* Generated by tools/presets.py (make presets, make trim); do not edit. Each column names its",
+             "* checksum of the files it was made from (tools/presets.py SOURCES) and the runs it came from."]
     for i, corner in enumerate(CORNERS):
-        lines.append(f"* column {corner}: " + (f"generated from {sources[i]}" if made[i] else
-                                               f"copied from column {CORNERS[first]} (not generated yet)"))
+        lines.append(f"* column {corner}: checksum {sums[i]}; generated from {sources[i]}" if made[i] else
+                     f"* column {corner}: not generated (copied from column {CORNERS[first]})")
     lines += [".param cid={emf < 7.1 ? 1 : (emf < 8.4 ? 0 : (vdd < 1.8 ? 2 : 3))}",
               ".func sel(a,b,c,d) {cid < 0.5 ? a : (cid < 1.5 ? b : (cid < 2.5 ? c : d))}"]
     for key in sorted(table, key=lambda k: (k.startswith("v("), k)):
         column = [table[key][i] if made[i] else table[key][first] for i in range(4)]
-        text = ",".join(f"{v:.6g}" for v in column)
-        if not key.startswith("v("):
-            lines.append(f".param {key}={{sel({text})}}")
-        else:
-            lines.append(f".ic {key}={{sel({text})}}")
+        text = ",".join(f"{v:.9g}" for v in column)
+        lines.append(f".ic {key}={{sel({text})}}" if key.startswith("v(") else f".param {key}={{sel({text})}}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def sources_of(path):
-    found = ["", "", "", ""]
-    if Path(path).is_file():
-        for line in Path(path).read_text().splitlines():
-            m = re.match(r"^\* column (\w+): generated from (.*)$", line)
-            if m and m[1] in CORNERS:
-                found[CORNERS.index(m[1])] = m[2]
-    return found
-
-
 def trim_step(log):
-    """VERR's step that zeroes C_OUT's mean current, from a rectifier run's echoed figures (volts)."""
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    """VERR's step that zeroes C_OUT's mean current, from runs 1 and 2 of a rectifier run (volts)."""
     import rectifier_post  # noqa: E402
-    v = waves.log_values(log, [f"{k}{i}_{u}" for i in (1, 2, 3) for k, u in (("idel", "ma"), ("vout", "v"),
-                                                                               ("verr", "v"))] + ["icout_ma"])
-    gm, _ = rectifier_post.small_signal([(v[f"idel{i}_ma"], v[f"vout{i}_v"], v[f"verr{i}_v"]) for i in (1, 2, 3)])
-    if gm == 0:
-        raise waves.MeasureError("no modulator gain to trim with")
-    return -1e-3 * v["icout_ma"] / gm
+    v = waves.log_values(log, ["icout_ma_r1", "verr_avg_v_r1", "icout_ma_r2", "verr_avg_v_r2"])
+    x = rectifier_post.zero_fraction(v["icout_ma_r1"], v["icout_ma_r2"])
+    return x * (v["verr_avg_v_r2"] - v["verr_avg_v_r1"])
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folder")
-    parser.add_argument("corner", choices=CORNERS)
-    parser.add_argument("--before", type=float)
-    parser.add_argument("--verr", type=float, default=0.0)
+    parser.add_argument("action", choices=["snap", "trim", "check"])
+    parser.add_argument("folder", nargs="?")
+    parser.add_argument("corner", nargs="?", choices=CORNERS)
+    parser.add_argument("--at", type=float, help="snap: the last point at or before this time (s)")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--source", default="", help="the run's name, for the column's comment")
-    parser.add_argument("--trim", action="store_true", help="FOLDER is a rectifier run: trim VERR only")
-    parser.add_argument("--set-verr", type=float, help="with --trim: set the corner's VERR to this value instead")
+    parser.add_argument("--corners", nargs="+", choices=CORNERS, default=CORNERS)
+    parser.add_argument("--root", default=str(ROOT), help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
-    folder = Path(args.folder)
-    col = CORNERS.index(args.corner)
-    if args.trim:
-        table, made = read_table(args.out)
+    table, made, sums, sources = read_table(args.out)
+    now = checksum(Path(args.root))
+    if args.action == "check":
+        stale = [c for i, c in enumerate(CORNERS) if c in args.corners and (not made[i] or sums[i] != now)]
+        if stale:
+            print(f"presets: stale or missing columns in {args.out}: {', '.join(stale)} (sources now {now}); "
+                  "remake them: make presets", file=sys.stderr)
+            return 1
+        print(f"presets: every column made from the sources as they are ({now})")
+        return 0
+    if args.folder is None or args.corner is None:
+        parser.error("snap and trim need a run folder and a corner")
+    folder, col = Path(args.folder), CORNERS.index(args.corner)
+    if args.action == "trim":
         if not made[col]:
             raise waves.MeasureError(f"the {args.corner} column was never generated: nothing to trim")
-        if "p_verr" not in table:
-            raise waves.MeasureError(f"{args.out}: no VERR preset to trim")
-        step = (args.set_verr - table["p_verr"][col]) if args.set_verr is not None else trim_step(folder / "run.log")
-        if "p_verr" not in table:
-            raise waves.MeasureError(f"{args.out}: no VERR preset to trim")
-        for key in SHIFTED:
-            if key in table:
-                table[key][col] += step
-        sources = sources_of(args.out)
-        sources[col] += f"; VERR moved {step * 1e3:+.1f} mV ({args.source or folder})"
-        write_table(args.out, table, made, sources)
-        print(f"VERR and C1's node moved {step * 1e3:+.2f} mV")
+        step = trim_step(folder / "run.log")
+        for key in TRIMMED:
+            table[key][col] += step
+        sums[col] = now
+        sources[col] += f"; VERR and C1's plate moved {step * 1e3:+.1f} mV ({args.source or folder})"
+        write_table(args.out, table, made, sums, sources)
+        print(f"VERR and C1's plate moved {step * 1e3:+.2f} mV")
         return 0
-    data, names = read_state(folder / "state.txt")
-    phi_used = waves.log_values(folder / "run.log", ["phi_used"])["phi_used"]
-    before = args.before if args.before is not None else data["time"][-1] - TPER
-    t_star, values = snapshot(data, names, before)
-    new = presets(values, t_star, phi_used, args.verr)
-    table, made = read_table(args.out)
-    sources = sources_of(args.out)
+    values, names, kinds = waves.read_raw(folder / "snap.raw")
+    logged = waves.log_values(folder / "run.log", ["phi_used", "t_snap"])
+    at = args.at if args.at is not None else logged["t_snap"]
+    t_s, point, kind_of = snapshot(values, names, kinds, at)
+    new = whole_state(point, kind_of, t_s, logged["phi_used"])
+    if table and set(table) != set(new):
+        # another netlist: the other columns' nodes differ, so they are dropped (remade by make presets)
+        table, made, sums, sources = {}, [False] * 4, [""] * 4, [""] * 4
     for key, value in new.items():
         table.setdefault(key, [value] * 4)[col] = value
-    made[col] = True
-    sources[col] = f"{args.source or folder} at t = {t_star * 1e6:.4f} us, VERR moved {args.verr * 1e3:+.1f} mV"
-    write_table(args.out, table, made, sources)
-    print(f"t* = {t_star * 1e6:.4f} us, phi_emf = {new['phi_emf']:.2f} deg, vtank0 = {new['vtank0']:.3f} V")
+    made[col], sums[col] = True, now
+    sources[col] = f"{args.source or folder} at t = {t_s * 1e6:.4f} us"
+    write_table(args.out, table, made, sums, sources)
+    print(f"t_s = {t_s * 1e6:.4f} us, phi_emf = {new['phi_emf']:.2f} deg, {len(new)} values")
     return 0
 
 

@@ -1,25 +1,30 @@
-"""After the rectifier deck: efficiency, the regulated output, the bridge's phase, the loss split's rest,
-lock and RUN drops, and the simulation cost.
+"""After the rectifier deck: efficiency, duty and the regulated output at zero C_OUT current, the
+bridge's phase, the loss split's rest, lock and RUN drops, the regulation loop's margin and the cost.
 
 Reads, in $SIGNOFF_DIR (or the folder given as the first argument), run.log (the figures the deck's
-.control block echoed) and rectifier_main.txt (VOUTB, LOCK, RUN, VERR, the coil current, ZC, GNA, REF and
-FB on a uniform grid), and prints:
-  efficiency_pct   P_load / P_in over the window; -1 (a miss) when either is at or below zero
-  vout_held        1 when C_OUT's mean current is within 1 mA of zero and the duty is off its floor (0.5)
-                   and ceiling (1): the bridge itself carries the 100 mA
-  vout_v           with vout_held, the output at which the EA's integrator is at rest:
-                   mean VOUT - 3.5 (mean V(X) - VREF), X being the EA's inverting node (dV(X)/dVOUT =
-                   2/7); otherwise -1 (a miss)
-  vbridge_lag_deg  the bridge fundamental's lag behind the coil current (DR1)
-  ploss_mw, prest_mw   losses, and what is left of them after gate drive, pins and control (DR8)
-  lock_drops, run_drops   LOCK's and RUN's falls in the run (the deck starts in RUN: both must be 0)
-  zc_edges_min, zc_edges_max   ZC rises per period (DR5, DR12)
+.control block echoed: each of runs 1-3 with the suffix _r1.._r3, run 1's loss split and fundamentals)
+and rectifier_main.txt (run 1's VOUTB, LOCK, RUN, VERR, coil current, ZC, GNA, REF and FB on a uniform
+grid, and the current out of the chip's VOUT pin), and prints:
+  efficiency_pct, duty   at the zero of C_OUT's mean current, interpolated between runs 1 and 2 (VERR at
+                   its preset and 20 mV above, the same settle and window, DR18); efficiency -1 (a miss)
+                   when either run's input or output power is at or below zero
+  verr_zero_v      VERR at that zero; zero_x, where it lies as a fraction of the step from run 1 to run 2
+  vout_valid, vout_v   vout_v is the output at which the EA's integrator rests (mean VOUT - 3.5 (mean V(X)
+                   - VREF), X the EA's inverting node, dV(X)/dVOUT = 2/7), interpolated to the zero; it is
+                   printed (vout_valid = 1) only when the zero lies within EXTRAPOLATE steps of run 1,
+                   VERR there inside the EA's output range and the duty off its floor (0.5) and ceiling
+                   (1); otherwise vout_v = -1 (a miss) and the reason goes to the log
+  vbridge_lag_deg  the bridge fundamental's lag behind the coil current in run 1 (DR1)
+  ploss_mw, prest_mw   run 1's losses, and what is left after gate drive, pins and control (DR8)
+  lock_drops, run_drops   LOCK's and RUN's falls in run 1 (the deck starts in RUN: both must be 0)
+  zc_edges_min, zc_edges_max   ZC rises per period in run 1 (DR5, DR12)
   gm_ma_per_v, gout_ma_per_v   the modulator gain dI/dVERR and the bridge's dI/dVOUT at a fixed VERR,
                    from runs 1-3 (the delivered current: the load's plus C_OUT's, over each window)
   pm_deg, crossover_khz   (with pm_measured = 1; 0 when the operating point has no margin: no crossover,
-                   or the loop's sign reversed, and then no pm_deg) the regulation loop broken at VERR (DR16): L(s) = -gm H(s) Z(s), with H the
-                   EA's response with its divider (ea_ac.txt, the deck's AC run) and Z the output network:
-                   the load, the bridge's output conductance and C_OUT 22 uF with 10 mOhm
+                   or the loop's sign reversed, and then no pm_deg) the regulation loop broken at VERR
+                   (DR16): L(s) = -gm H(s) Z(s), with H the EA's response with its divider (ea_ac.txt,
+                   the deck's AC run) and Z the output network: the load, the bridge's output conductance
+                   and C_OUT 22 uF with 10 mOhm
   cpu_s_per_us     ngspice analysis time per simulated microsecond, over the three transient runs
 """
 import math
@@ -33,14 +38,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
 
-NAMES = ["voutb", "lock", "run", "verr", "icoil", "zc", "gna", "ref", "fb"]
-ECHOED = ["pin_mw", "pload_mw", "icout_ma", "duty", "vout_avg_v", "vx_avg", "vbs", "vbc", "ibs", "ibc",
-          "pgate_mw", "ppins_mw", "pctrl_mw", "t_end", "t_per", "v_dd", "v_ref", "r_load"]
-ECHOED_LOOP = ["idel1_ma", "vout1_v", "verr1_v", "idel2_ma", "vout2_v", "verr2_v", "idel3_ma", "vout3_v",
-               "verr3_v", "t_sim_us"]
+NAMES = ["voutb", "lock", "run", "verr", "icoil", "zc", "gna", "ref", "fb", "ivout"]
+ECHOED = ["vbs", "vbc", "ibs", "ibc", "pgate_mw", "ppins_mw", "pctrl_mw", "t_end", "t_per", "v_dd", "r_load",
+          "t_sim_us"]
+PER_RUN = ["pin_mw", "pload_mw", "icout_ma", "idel_ma", "vout_avg_v", "vx_avg", "verr_avg_v", "duty", "v_ref"]
 C_OUT, ESR = 22e-6, 0.01
-ICOUT_HELD_MA = 1.0
 DIVIDER = 3.5
+# the zero of C_OUT's current may lie at most this many VERR steps (20 mV) from run 1 (beyond, the presets
+# are too far from the operating point to read it from two short runs)
+EXTRAPOLATE = 2.0
+# the EA's output range: its second stage (a PMOS common source on a 30 uA sink) holds VERR linear from
+# about 0.1 V to VDD - 0.2 V
+VERR_LOW, VERR_HEADROOM = 0.1, 0.2
+DUTY_FLOOR, DUTY_CEILING = 0.52, 0.98
 
 
 def efficiency(pin_mw, pload_mw):
@@ -50,10 +60,32 @@ def efficiency(pin_mw, pload_mw):
     return 100.0 * pload_mw / pin_mw
 
 
-def regulated_vout(vout_avg, vx_avg, vref, icout_ma, duty):
-    """(vout_held, vout_v): the output at which the EA's integrator rests, when the bridge holds the load."""
-    held = abs(icout_ma) <= ICOUT_HELD_MA and 0.52 < duty < 0.98
-    return int(held), (vout_avg - DIVIDER * (vx_avg - vref) if held else -1.0)
+def zero_fraction(icout1, icout2):
+    """x where C_OUT's current, linear between run 1 (x = 0) and run 2 (x = 1), is zero."""
+    if abs(icout1 - icout2) < 1e-6:
+        raise waves.MeasureError("runs 1 and 2 give the same C_OUT current: no zero to interpolate")
+    return icout1 / (icout1 - icout2)
+
+
+def at(x, value1, value2):
+    """A figure interpolated (or extrapolated) to x between run 1 (0) and run 2 (1)."""
+    return value1 + x * (value2 - value1)
+
+
+def rest_vout(vout_avg, vx_avg, vref):
+    """The output at which the EA's integrator rests: V(X) above VREF means VOUT above that."""
+    return vout_avg - DIVIDER * (vx_avg - vref)
+
+
+def output_check(x, verr0, duty0, vdd):
+    """'' when the zero's output can be judged, else the reason it cannot."""
+    if abs(x) > EXTRAPOLATE:
+        return f"the zero of C_OUT's current lies {x:.2f} VERR steps from the preset (beyond {EXTRAPOLATE})"
+    if not VERR_LOW <= verr0 <= vdd - VERR_HEADROOM:
+        return f"VERR at the zero, {verr0:.3f} V, is outside the EA's range {VERR_LOW}-{vdd - VERR_HEADROOM:.2f} V"
+    if not DUTY_FLOOR < duty0 < DUTY_CEILING:
+        return f"the duty at the zero, {duty0:.3f}, is at its floor or ceiling"
+    return ""
 
 
 def lag_deg(vbs, vbc, ibs, ibc):
@@ -124,13 +156,27 @@ def measure(folder):
     folder = Path(folder)
     log = folder / "run.log"
     e = waves.log_values(log, ECHOED)
+    r = [waves.log_values(log, [f"{name}_r{k}" for name in PER_RUN]) for k in (1, 2, 3)]
+    r = [{name: run[f"{name}_r{k}"] for name in PER_RUN} for k, run in zip((1, 2, 3), r)]
     d = waves.read_wrdata(folder / "rectifier_main.txt", NAMES)
     t, half = d["time"], e["v_dd"] / 2
-    out = {"efficiency_pct": efficiency(e["pin_mw"], e["pload_mw"])}
-    out["vout_held"], out["vout_v"] = regulated_vout(e["vout_avg_v"], e["vx_avg"], e["v_ref"], e["icout_ma"],
-                                                     e["duty"])
+    out = {}
+    # at the zero of C_OUT's current, between runs 1 and 2 (DR18)
+    x = zero_fraction(r[0]["icout_ma"], r[1]["icout_ma"])
+    eff = [efficiency(run["pin_mw"], run["pload_mw"]) for run in r[:2]]
+    out["efficiency_pct"] = at(x, *eff) if min(eff) > 0 else -1.0
+    out["duty"] = at(x, r[0]["duty"], r[1]["duty"])
+    out["verr_zero_v"] = at(x, r[0]["verr_avg_v"], r[1]["verr_avg_v"])
+    out["zero_x"] = x
+    reason = output_check(x, out["verr_zero_v"], out["duty"], e["v_dd"])
+    out["vout_valid"] = int(not reason)
+    if reason:
+        print(f"rectifier_post: vout_v not judged: {reason}", file=sys.stderr)
+        out["vout_v"] = -1.0
+    else:
+        out["vout_v"] = at(x, *[rest_vout(run["vout_avg_v"], run["vx_avg"], run["v_ref"]) for run in r[:2]])
     out["vbridge_lag_deg"] = lag_deg(e["vbs"], e["vbc"], e["ibs"], e["ibc"])
-    out["ploss_mw"] = e["pin_mw"] - e["pload_mw"]
+    out["ploss_mw"] = r[0]["pin_mw"] - r[0]["pload_mw"]
     out["prest_mw"] = out["ploss_mw"] - e["pgate_mw"] - e["ppins_mw"] - e["pctrl_mw"]
     if d["run"][0] < half:
         raise waves.MeasureError("RUN is low at the start: the presets did not take")
@@ -146,8 +192,7 @@ def measure(folder):
         raise waves.MeasureError("the run is shorter than a period")
     counts = np.histogram(zc, bins=edges)[0]
     out["zc_edges_min"], out["zc_edges_max"] = int(counts.min()), int(counts.max())
-    loop = waves.log_values(log, ECHOED_LOOP)
-    gm, gbv = small_signal([(loop[f"idel{k}_ma"], loop[f"vout{k}_v"], loop[f"verr{k}_v"]) for k in (1, 2, 3)])
+    gm, gbv = small_signal([(run["idel_ma"], run["vout_avg_v"], run["verr_avg_v"]) for run in r])
     out["gm_ma_per_v"], out["gout_ma_per_v"] = 1e3 * gm, 1e3 * gbv
     freq, h = read_ac(folder / "ea_ac.txt")
     try:
@@ -158,7 +203,7 @@ def measure(folder):
         # not printed, so the row misses, and the reason goes to the log
         print(f"rectifier_post: no phase margin: {error}", file=sys.stderr)
         out["pm_measured"] = 0
-    out["cpu_s_per_us"] = total_analysis_seconds(log) / loop["t_sim_us"]
+    out["cpu_s_per_us"] = total_analysis_seconds(log) / e["t_sim_us"]
     return out
 
 

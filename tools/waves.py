@@ -54,6 +54,47 @@ def read_wrdata(path, names):
     return {"time": time, **{name: data[:, i + 1] for i, name in enumerate(names)}}
 
 
+def read_raw(path):
+    """An ngspice binary raw file of one real-valued analysis (a transient): ({name: array}, names in
+    order, kinds in order), the first name being the scale (time); a kind is the raw file's type word
+    (time, voltage, current). Names are lower-cased as written."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    blob = path.read_bytes()
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        raise MeasureError(f"{path}: not a binary raw file (no 'Binary:' line)")
+    header = blob[:mark].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    for line in header:
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip().lower(), value.strip())
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count in the header") from None
+    if "complex" in fields.get("flags", ""):
+        raise MeasureError(f"{path}: complex data; a transient's raw file is real")
+    start = next((i for i, line in enumerate(header) if line.strip().lower() == "variables:"), None)
+    if start is None or len(header) < start + 1 + count:
+        raise MeasureError(f"{path}: the variable list is cut short")
+    names, kinds = [], []
+    for line in header[start + 1:start + 1 + count]:
+        words = line.split()
+        if len(words) < 3:
+            raise MeasureError(f"{path}: garbled variable line {line!r}")
+        names.append(words[1].lower())
+        kinds.append(words[2].lower())
+    data = np.frombuffer(blob[mark + len(b"Binary:\n"):], dtype="<f8")
+    if points < 1 or data.size < count * points:
+        raise MeasureError(f"{path}: {data.size} numbers, expected {count * points}")
+    data = data[:count * points].reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: data[:, i] for i, name in enumerate(names)}, names, kinds
+
+
 def log_values(path, names):
     """The figures 'name = number' that ngspice printed in a run log, for the names asked; a name printed
     more than once (a deck that runs again) takes its first value."""
