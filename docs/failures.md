@@ -249,3 +249,19 @@ Each failure met while designing, with its cause and fix. Figures name the run (
 - Cause: not found. Not yet separated: the extracted comparator's later blanking release (15-20 ns against
   9.5-13 ns on the schematic), the new ab_timing, and the 1 uA RUN pump at the low codes' tank gain.
 - Fix: not made.
+
+## ab_vco: tap spacing under mismatch, the three recorded attempts
+The row vco_tap_spacing_mm (every one of 10 fixed-seed samples within 0.4 ns, `bench/mm_vco.sp` at tt,
+schematic) stays unmet: ab_vco as it stands gives 0.67-1.37 ns (CI's run of the corners release). Each
+attempt was a trial copy of ab_vco on the same deck and seeds (the two notes above hold the details):
+1. The stages' minimum-length switch and latch devices at four times their area, the tap buffers at four
+   times theirs: 0.32-0.64 ns at 5.6-6.3 MHz (still over 0.4 ns; off f0).
+2. Switch and latch at about 8x the area, the tap buffers' first inverter at 2.4x, the node MIM cut from
+   4.3 to 1.85 um square to hold f0: 0.137-0.339 ns at 6.778-6.806 MHz (meets the row), but
+   `bench/blocks/pll_vco.sp` then gives 7.01 / 7.88 / 7.82 / 6.34 MHz at the VCTRL preset (tt / ss_cold /
+   ss_hot / ff_cold: +22 % at ss_cold, -13 % at ff_cold), which the loop's preset and gain do not hold.
+3. As 2 with W/L-1 starving sources and 1.95 um MIM: 0.121-0.263 ns, but the range's top falls to
+   9.65 MHz at tt and 6.21 MHz at ss_cold (below f0 + 25 %).
+Best figure of the block as built: 0.67 ns (best sample) to 1.37 ns (worst). Cause: the spacing error needs
+gate area in the ring, which replaces MIM on nodes whose capacitance sets f0, and gate capacitance does not
+follow the MIM's corner spread. The row stays in signoff/pending with that figure.
