@@ -1,13 +1,14 @@
 * ab_zcd: zero-crossing detector for the low-side switch QNA (leg A), decision held through the blank
 *
 * Reads QNA's drain-source voltage V(SW)-V(PGND) and raises ZC when it crosses zero upward while
-* QNA conducts (coil current turning positive into AC1). ZC drives ab_timing's REF multiplexer
-* (a sky130_fd_sc_hd__mux2_1 A0 input). While QNA is off ZC keeps the value it had when GNA fell,
-* whatever SW does; after GNA rises ZC follows the comparator only once it has settled, so the
-* bridge's own edges never make a ZC edge.
+* QNA conducts (coil current turning positive into AC1), and for 6-7 ns after GNA falls: a gate edge
+* that comes before the crossing (code 0) still has the crossing reported when the current, still
+* on QNA's body diode, reverses and SW leaves the diode. ZC drives ab_timing's REF multiplexer
+* (a sky130_fd_sc_hd__mux2_1 A0 input). After that window ZC keeps the value it had, whatever SW
+* does, until GNA rises; then ZC follows the comparator only once it has settled.
 *
 * Ports (in order):
-*   SW    QNA's drain (bridge node AC1): -0.5 V (body diode) to VOUT (up to 5.5 V)
+*   SW    QNA's drain (bridge node AC1): -0.7 V (body diode) to VOUT (up to 5.5 V)
 *   PGND  QNA's source, power ground (same DC potential as VSS)
 *   GNA   QNA's gate, 0 V = off, VOUT (2.5 to 5.5 V) = on; gates the sense switch and the blank
 *   EN    1.8 V enable, low = block off, ZC low, no bias current
@@ -17,15 +18,18 @@
 *   ZC    1.8 V logic output
 *
 * Structure:
-*   - Sense path: thick-oxide NMOS MS gated by GNA, in series with thick-oxide clamp MC gated by
-*     VDD (INP never rises above VDD - Vt).
-*   - Blank timing: a thick-oxide follower senses GNA at about 2.0 V. LD (the latch enable) drops
-*     0.4-0.65 ns after GNA falls through 2.1 V and rises on a 2.5 uA source, passing the
-*     decision again 9-11.6 ns after GNA rises; BLANK, LD inverted at a low trip point, asserts
-*     2.3-6.2 ns after GNA falls (after the latch has closed) and releases 0.7-1.3 ns before the
-*     latch passes the decision. While BLANK is high INP is held at PGND and Y at VSS: the
-*     comparator's decision is low, a defined state from which it can only move toward the real
-*     V_DS once released (V_DS negative: stays low; positive: one rise).
+*   - Sense path: thick-oxide NMOS MS gated by GNA and MS2 gated by LD (the latch enable, 1.8 V),
+*     in parallel, in series with thick-oxide clamp MC gated by VDD (INP never rises above
+*     VDD - Vt). MS2 keeps SW sensed while LD is high, i.e. until the window after GNA's fall ends.
+*   - Blank timing: a thick-oxide follower senses GNA at about 2.0 V (SVB). LD rises on a 5 uA
+*     source, passing the decision 11.7-14.9 ns after GNA rises; when GNA falls a 20 uA sink
+*     ramps it down, and the latch closes (LD through VDD/2) 6.1-7.3 ns after GNA's 2.1 V point
+*     (extracted; the ramp is IB into LD's 20 fF MIM, MS2's gate and 45 fF of wiring, so it does
+*     not follow the corner's drive). BLANK, LD inverted at a low trip point, asserts 20-29 ns
+*     after GNA's fall, long after the latch has closed (a pulse keeps QNA off >= 37 ns), and
+*     releases before the latch passes the decision again. While BLANK is
+*     high INP is held at PGND and Y at VSS: the comparator's decision is low, a defined state
+*     from which it can only move toward the real V_DS once released.
 *   - Comparator: PMOS input pair at common mode near 0 V, NMOS diode loads with 0.5x
 *     cross-coupling, push-pull mirror second stage; hysteresis from a 3 uA current steered by the
 *     decision.
@@ -33,36 +37,42 @@
 *     the decision is high). The held-while-high term covers the latch's closing and opening, so
 *     neither makes a glitch. Deglitch: ZC, once high, stays high >= 14 ns.
 *
-* Simulated (schematic with the first cut's estimated wire loads, corners tt / ss_cold / ss_hot /
-* ff_cold):
-*   bench/zcd.sp (sign-off bench zcd): delay 2.46 / 2.74 / 2.95 / 2.09 ns at 5 mV overdrive;
-*     supply 235 / 217 / 241 / 228 uA (GNA held high, so the follower's 20 uA included);
-*     hysteresis 9.0 / 7.6 / 10.7 / 7.5 mV; offset 1.6 / 3.2 / 2.6 / 0.9 mV. 40 mismatch samples
-*     at tt: sigma(offset) 3.57 mV, mean +/- 3 sigma -9.6 to +11.8 mV; supply 205 to 257 uA.
-*   bench/blocks/zcd_blank.sp (GNA 1.9 ns edges, SW to 4.2 V and back in each blank): GNA falling
-*     at V_DS +20 mV (a), -20 mV (b), -30 mV (b2), and +3 mV with ZC low and SW rising as GNA
-*     passes 1.2 V (f): no ZC edge at any corner; the latch closes 0.52 / 0.49 / 0.53 / 0.48 ns
-*     before the comparator moves in (f). GNA rising at -30 mV, then V_DS through zero at
-*     30 mV/ns and at 2 mV/ns (c1, c2): one ZC rise each, 1.68 / 1.86 / 2.07 / 1.40 ns and
-*     5.49 / 6.35 / 6.81 / 4.45 ns after the crossing. GNA rising at +30 mV after (b) (d): one ZC
-*     rise, 11.1 / 13.0 / 12.6 / 9.5 ns after GNA's 2.1 V point. ZC high 22.8 / 27.0 / 25.5 /
-*     20.0 ns before following a negative V_DS (e).
-* Not simulated: mismatch at other corners or in the blank deck; GNA low for under 10 ns (BLANK
-*   then may not assert: the comparator is not forced, the latch still holds); GNA edges slower
-*   than 1.9 ns (10-90%); VOUT other than 4.2 V (the follower trips at GNA 1.96-2.01 V, DC
-*   sweep at the four corners: about 0.5 V of margin at VOUT = 2.5 V).
-* Extracted (layout/ab_zcd.tcl, Magic extraction with wiring capacitance, same corners):
-*   bench/zcd.sp: delay 3.28 / 3.54 / 3.91 / 2.81 ns; supply 240 / 229 / 257 / 223 uA; hysteresis
-*   9.4 / 8.4 / 11.2 / 7.7 mV; offset 1.5 / 3.3 / 2.9 / 0.8 mV. 40 mismatch samples at tt:
-*   sigma(offset) 4.28 mV, mean +/- 3 sigma -10.8 to +14.8 mV; delay 3.04 to 3.53 ns.
-*   The wiring (349 fF in all) costs about 1.1 ns of delay at tt (2.12 ns with the extracted
-*   netlist's wiring capacitors taken out); each of OUT1 (10 fF), X with Y (22 + 27 fF) and the
-*   logic path SETB, C, ZCB, ZC (19 fF) takes 0.35-0.45 ns of it.
-*   bench/blocks/zcd_blank.sp: the same edge counts as the schematic in every case at every corner
-*   (none in a, b, b2, f; one rise in c1, c2, d); the latch closes 0.34 / 0.25 / 0.31 / 0.33 ns
-*   before the comparator moves in (f); one ZC rise in (d) 17.3 / 19.7 / 19.4 / 15.0 ns after
-*   GNA's 2.1 V point (LD's wiring, about 20 fF beside C_LD, slows its 2.5 uA ramp); ZC high
-*   20.9 / 25.6 / 24.3 / 17.5 ns in (e).
+* What the window costs: any rise of SW within it is a crossing to the comparator. With V_DS
+* negative as GNA falls, SW leaves the body diode either because the current reversed (the
+* crossing, reported) or because the high side turned on at the end of the dead time with the
+* current still negative (the bridge's own edge, reported as well, before the true crossing).
+* With V_DS positive but below the rising trip as GNA falls, the zero-voltage rise of SW is
+* reported at once. zcd_blank cases b, b2 and f show both: ZC rises 2.9-3.5 ns (b) and
+* 1.1-1.7 ns (f) after GNA's 2.1 V point.
+*
+* Extracted (layout/ab_zcd.tcl, Magic extraction with wiring capacitance; corners tt / ss_cold /
+* ss_hot / ff_cold):
+*   bench/zcd.sp (signoff sim signoff/alert_bridge.toml zcd): delay 3.28 / 3.54 / 3.91 / 2.81 ns
+*     at 5 mV overdrive; supply 240 / 229 / 257 / 223 uA (GNA held high, so the follower's 20 uA
+*     included); hysteresis 9.4 / 8.4 / 11.3 / 7.7 mV; offset 1.5 / 3.3 / 2.8 / 0.8 mV. 40
+*     mismatch samples at each corner: sigma(offset) 4.10 / 4.03 / 4.16 / 4.13 mV, mean +/- 3
+*     sigma -11.2 to +13.4 / -9.3 to +14.9 / -10.2 to +14.8 / -12.1 to +12.7 mV; delay 2.99-3.74 /
+*     3.33-4.08 / 3.62-4.46 / 2.52-3.23 ns; supply 220-261 / 207-253 / 238-278 / 201-245 uA.
+*   bench/blocks/zcd_blank.sp (GNA 1.9 ns edges; signoff sim bench/blocks.toml zcd_blank):
+*     a (GNA falls at V_DS +20 mV, ZC high): no ZC edge. b, b2 (V_DS -20 / -30 mV, SW on the
+*     diode 0.6 ns, then through zero 1.4 ns after GNA's 2.1 V point): one ZC rise each at every
+*     corner, 3.01 / 3.47 / 3.21 / 2.93 ns after GNA's 2.1 V point in b. f (V_DS +3 mV, ZC low,
+*     SW's zero-voltage rise): one ZC rise at every corner, 1.35 / 1.62 / 1.68 / 1.14 ns after it.
+*     g05, g1, g2, g3 (V_DS ramping at 3 mV/ns, GNA's 2.1 V point 0.45 / 1.09 / 2.09 / 3.09 ns
+*     before the crossing, SW on the diode at -0.7 V until the crossing, then to 4.2 V): one ZC
+*     rise each at every corner, from SW's crossing 0.93 / 1.20 / 1.26 / 0.73 ns (g05) to
+*     1.77 / 2.46 / 2.21 / 1.60 ns (g3); in g3 the comparator moves 2.42 / 1.96 / 1.72 / 3.16 ns
+*     before the latch closes. c1, c2 (GNA rising at -30 mV, crossing at 30 and 2 mV/ns): one ZC
+*     rise each, 2.16 / 2.39 / 2.71 / 1.76 ns and 6.23 / 7.24 / 7.88 / 5.11 ns after the crossing.
+*     d (GNA rising at +30 mV): one ZC rise, 13.2 / 14.9 / 14.4 / 11.7 ns after GNA's 2.1 V
+*     point. e: ZC high 21.0 / 25.8 / 24.5 / 17.6 ns before following a negative V_DS.
+*   The schematic alone (no wiring on LD) closes the latch 3.4-3.7 ns after GNA's 2.1 V point:
+*     g05 and g1 pass at every corner, g2 at tt and ff_cold only, g3 at none (same deck,
+*     --schematic); at ff_cold ZC, high from (b), stays high through (d).
+* Not simulated: mismatch in the blank deck; GNA low for under about 30 ns (BLANK then may not
+*   assert before GNA rises: the comparator is not forced, the latch still holds); GNA edges
+*   slower than 1.9 ns (10-90%); VOUT other than 4.2 V (the follower trips at GNA 1.96-2.01 V,
+*   DC sweep at the four corners, first cut); the receiver decks (pll at code 0) with this window.
 * Budget: delay <= 3 ns at 5 mV overdrive (limit 4 ns), supply current <= 250 uA (limit 300 uA),
 * sigma(offset) <= 4 mV (limit 15 mV at 3 sigma). No offset trim in this cut.
 * Drawn by layout/ab_zcd.tcl; where a device is drawn as fingers the comment says so, and the
@@ -92,6 +102,11 @@ xms SW GNA SN PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 * MC: clamp gated by VDD; INP can't exceed VDD - Vt(thick); W=10, about 0.6 kOhm near 0 V
 * (drawn: two W=5 fingers sharing INP in the middle of that strip)
 xmc SN VDD INP PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* MS2: second sense switch, gated by LD (a 1.8 V copy of GNA that outlasts GNA's fall by the
+* latch-enable delay), so SW is still read while QNA's body diode carries the current and when
+* SW leaves it at the crossing; thick oxide for SW up to 5.5 V; W=10 L=0.5 at Vgs = 1.8 V is
+* about 1 kOhm (drawn: two W=5 fingers at the ends of the sense strip)
+xms2 SW LD SN PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * blank: INP to PGND while BLANK is high (a defined input whatever SW does); minimum size, off
 * while sensing
 xmib INP BLANK PGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -105,11 +120,18 @@ xmf VDD GNA F VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * (drawn: two W=4 fingers)
 xmfs F NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnsv F EN VSS VSS VDD VDD SVB sky130_fd_sc_hd__nand2_1
-* LD, the latch enable: a 2.5 uA PMOS source (1/4 unit) charges C_LD while GNA is high, so the
-* latch passes the decision 9-11.6 ns after GNA rises (settling time for the comparator); MLDN
-* empties it when GNA falls. C_LD: MIM 3 x 3 um, about 20 fF
-xmld LD PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmldn LD SVB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LD, the latch enable and MS2's gate: a 5 uA PMOS source (1/2 unit, drawn as two W=1 fingers)
+* charges C_LD while GNA is high, so the latch passes the decision after the comparator has
+* settled; when GNA falls MLDN switches a 20 uA sink (2 units) onto it, so LD ramps down and
+* the latch closes 6.1-7.3 ns after GNA's 2.1 V point (extracted, zcd_blank case a): a crossing
+* 3.1 ns after it, reached from the body diode, is passed with 1.7 ns to spare (case g3).
+* C_LD: MIM 3 x 3 um, about 20 fF, with MS2's gate and 45 fF of LD's wiring (extracted)
+xmld LD PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmldn LD SVB LDS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* (drawn: two W=4 fingers at the ends of xmfs's strip)
+xmldi LDS NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* EN low: LD to VSS (the sink is off then)
+xmldoff LD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcld LD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * BLANK = not LD with a low trip point (weak L=4 PMOS against W=1 NMOS): on the way down LD
 * closes the latch first and BLANK follows 2-6 ns later; on the way up BLANK releases the

@@ -6,7 +6,7 @@
 #
 # Floorplan: above a horizontal channel, the PMOS row (tail with its reference, the input pair; one
 # n-well with an n-tap ring, VDD) and the two MIM capacitors; below it the NMOS row: the
-# thick-oxide sense switch and clamp (own p-tap ring, PGND, on an isolated substrate), then in
+# thick-oxide sense switches and clamp (own p-tap ring, PGND, on an isolated substrate), then in
 # VSS p-tap rings the bias mirror, the loads under the input pair, stage 2, an n-well island for
 # the stage-2 PMOS mirror, the logic row of kit cells, the GNA follower and latch-enable devices
 # and a second n-well island for the timer and blank PMOS. Devices are vertical-finger strips
@@ -245,12 +245,12 @@ set NLIST {
     {p 1 0.42 0.15 {D9 VDD PB} {EN EN} "xmd9off / xmpoff: EN-low pull-ups"}
     {cells 0 0 0 {} {} "logic row"}
     {mvn 1 1 0.5 {VDD F} {GNA} "xmf: thick-oxide GNA follower (bulk VSS), beside the nand it drives"}
-    {n 1 4 1 {VSS F VSS} {NB NB} "xmfs: 20 uA follower sink, W=8 as two W=4 fingers sharing F"}
+    {n 1 4 1 {LDS VSS F VSS LDS} {NB NB NB NB} "xmldi / xmfs / xmldi: LD's 20 uA sink outside, the follower's inside (sharing F)"}
     {n 1 1 0.15 {ZD VSS} {ZCB} "xmdn: timer reset"}
-    {n 1 1 0.15 {BLANK VSS LD} {LD SVB} "xmbn / xmldn"}
+    {n 1 1 0.15 {LDS LD VSS BLANK} {SVB ENB LD} "xmldn / xmldoff / xmbn"}
     {well nsd 0 0 {} {} "timer and blank island"}
     {p 1 1 0.15 {ZD ZS} {ZCB} "xmds2: timer switch"}
-    {p 1 1 0.5 {LD VDD ZS VDD} {PB PB PB} "xmld (W=1) / xmds1 (W=2 as two W=1 fingers): PB copies"}
+    {p 1 1 0.5 {LD VDD ZS VDD LD} {PB PB PB PB} "xmld / xmds1 / xmds1 / xmld (each W=2 as two W=1 fingers): PB copies"}
     {p 1 0.42 4 {BLANK VDD} {LD} "xmbp: weak pull-up of BLANK"}
 }
 
@@ -325,8 +325,9 @@ proc closering {tap sx nbot x} {
 proc nrow {x0} {
     global yN NLIST
     set x $x0
-    # sense path: SW | MS | SN | MC | INP | MC | SN | MS | SW, W=10 as two W=5 fingers each
-    set e [strip mvn $x $yN -1 5 0.5 {SW SN INP SN SW} {GNA VDD VDD GNA}]
+    # sense path: SN | MS2 | SW | MS | SN | MC | INP | MC | SN | MS | SW | MS2 | SN, W=10 as two W=5
+    # fingers each
+    set e [strip mvn $x $yN -1 5 0.5 {SN SW SN INP SN SW SN} {LD GNA VDD VDD GNA LD}]
     set rT [ring mvpsd mvpsc PGND N [expr {[lindex $e 0] - 0.2}] [expr {[lindex $e 2] - 0.5}] \
         [expr {[lindex $e 1] + 0.2}] [expr {$yN + 0.7}]]
     R isosub [expr {[lindex $rT 0]-0.5}] [expr {[lindex $rT 1]-0.5}] [expr {[lindex $rT 2]+0.5}] [expr {[lindex $rT 3]+0.5}]
@@ -385,7 +386,7 @@ set DRY 0
 set pc [expr {([lindex $e1 0] + [lindex $e1 1]) / 2.0}]
 set dx [expr {round(100.0 * ($pc - $lc0)) / 100.0}]
 # MIMs above the latch-enable and timer devices (short LD and ZD), clear of the n-well
-set xm [expr {max([lindex $rP 2] + 1.5, [dict get $WHATX "xmbn / xmldn"] + $dx - 3.0)}]
+set xm [expr {max([lindex $rP 2] + 1.5, [dict get $WHATX "xmldn / xmldoff / xmbn"] + $dx - 3.0)}]
 set xm [mim $xm 1.5 3 3 LD]
 set xm [mim [expr {$xm + 1.5}] 1.5 8.5 8.5 ZD]
 set LO {}; set HI {}
