@@ -1,7 +1,7 @@
 * ab_zcd: zero-crossing detector for the low-side switch QNA (leg A), decision held through the blank
 *
 * Reads QNA's drain-source voltage V(SW)-V(PGND) and raises ZC when it crosses zero upward while
-* QNA conducts (coil current turning positive into AC1), and for 6-7 ns after GNA falls: a gate edge
+* QNA conducts (coil current turning positive into AC1), and for 6-8 ns after GNA falls: a gate edge
 * that comes before the crossing (code 0) still has the crossing reported when the current, still
 * on QNA's body diode, reverses and SW leaves the diode. ZC drives ab_timing's REF multiplexer
 * (a sky130_fd_sc_hd__mux2_1 A0 input). After that window ZC keeps the value it had, whatever SW
@@ -22,12 +22,13 @@
 *     in parallel, in series with thick-oxide clamp MC gated by VDD (INP never rises above
 *     VDD - Vt). MS2 keeps SW sensed while LD is high, i.e. until the window after GNA's fall ends.
 *   - Blank timing: a thick-oxide follower senses GNA at about 2.0 V (SVB). LD rises on a 5 uA
-*     source, passing the decision 11.7-14.9 ns after GNA rises; when GNA falls a 20 uA sink
-*     ramps it down, and the latch closes (LD through VDD/2) 6.1-7.3 ns after GNA's 2.1 V point
-*     (extracted; the ramp is IB into LD's 20 fF MIM, MS2's gate and 45 fF of wiring, so it does
-*     not follow the corner's drive). BLANK, LD inverted at a low trip point, asserts 20-29 ns
-*     after GNA's fall, long after the latch has closed (a pulse keeps QNA off >= 37 ns), and
-*     releases before the latch passes the decision again. While BLANK is
+*     source, passing the decision 12.7-16.1 ns after GNA rises; when GNA falls a 20 uA sink
+*     ramps it down, and the latch closes (LD through VDD/2) 6.3-7.5 ns after GNA's 2.1 V point
+*     (extracted; the ramp is IB into LD's 20 fF MIM, MS2's gate and 48 fF of wiring, so it does
+*     not follow the corner's drive); past VDD/2 LD's inverter shorts the sink and LD drops at
+*     once. BLANK, LD inverted at a low trip point, asserts 16-27 ns after GNA's fall, long after
+*     the latch has closed (a pulse keeps QNA off >= 37 ns), and releases before the latch passes
+*     the decision again. While BLANK is
 *     high INP is held at PGND and Y at VSS: the comparator's decision is low, a defined state
 *     from which it can only move toward the real V_DS once released.
 *   - Comparator: PMOS input pair at common mode near 0 V, NMOS diode loads with 0.5x
@@ -43,34 +44,40 @@
 * current still negative (the bridge's own edge, reported as well, before the true crossing).
 * With V_DS positive but below the rising trip as GNA falls, the zero-voltage rise of SW is
 * reported at once. zcd_blank cases b, b2 and f show both: ZC rises 2.9-3.5 ns (b) and
-* 1.1-1.7 ns (f) after GNA's 2.1 V point.
+* 1.1-1.7 ns (f) after GNA's 2.1 V point. Until BLANK, INP stays where SW left it (high after a
+* rise of SW), and stage 2 draws about twice the tail: in zcd_blank at tt 338 uA from 81 to
+* 100 ns, against 288 uA before GNA's fall and 124 uA once blanked (a probe of case a).
 *
 * Extracted (layout/ab_zcd.tcl, Magic extraction with wiring capacitance; corners tt / ss_cold /
 * ss_hot / ff_cold):
-*   bench/zcd.sp (signoff sim signoff/alert_bridge.toml zcd): delay 3.28 / 3.54 / 3.91 / 2.81 ns
-*     at 5 mV overdrive; supply 240 / 229 / 257 / 223 uA (GNA held high, so the follower's 20 uA
-*     included); hysteresis 9.4 / 8.4 / 11.3 / 7.7 mV; offset 1.5 / 3.3 / 2.8 / 0.8 mV. 40
-*     mismatch samples at each corner: sigma(offset) 4.10 / 4.03 / 4.16 / 4.13 mV, mean +/- 3
-*     sigma -11.2 to +13.4 / -9.3 to +14.9 / -10.2 to +14.8 / -12.1 to +12.7 mV; delay 2.99-3.74 /
-*     3.33-4.08 / 3.62-4.46 / 2.52-3.23 ns; supply 220-261 / 207-253 / 238-278 / 201-245 uA.
+*   bench/zcd.sp (signoff sim signoff/alert_bridge.toml zcd): delay 3.28 / 3.55 / 3.90 / 2.81 ns
+*     at 5 mV overdrive; supply 240 / 229 / 258 / 223 uA (GNA held high, so the follower's 20 uA
+*     included); hysteresis 9.3 / 8.5 / 11.3 / 7.7 mV; offset 1.5 / 3.2 / 2.9 / 0.8 mV. 40
+*     mismatch samples at each corner: sigma(offset) 3.89 / 3.90 / 3.99 / 3.89 mV, mean +/- 3
+*     sigma -9.7 to +13.7 / -8.1 to +15.3 / -8.7 to +15.2 / -10.4 to +12.9 mV (the limit is
+*     judged at tt; the same pair gave 3 sigma up to +14.9 mV at ss_cold with the draws falling on
+*     three devices fewer); delay 3.10-3.50 / 3.39-3.86 / 3.72-4.22 / 2.62-3.01 ns; supply
+*     221-268 / 205-260 / 239-285 / 202-252 uA. signoff run signoff/ab_zcd.toml: delay 3.27 /
+*     3.56 / 3.93 / 2.81 ns; DRC clean, LVS 79 devices and 8 ports, 395 fF of wiring.
 *   bench/blocks/zcd_blank.sp (GNA 1.9 ns edges; signoff sim bench/blocks.toml zcd_blank):
 *     a (GNA falls at V_DS +20 mV, ZC high): no ZC edge. b, b2 (V_DS -20 / -30 mV, SW on the
 *     diode 0.6 ns, then through zero 1.4 ns after GNA's 2.1 V point): one ZC rise each at every
-*     corner, 3.01 / 3.47 / 3.21 / 2.93 ns after GNA's 2.1 V point in b. f (V_DS +3 mV, ZC low,
-*     SW's zero-voltage rise): one ZC rise at every corner, 1.35 / 1.62 / 1.68 / 1.14 ns after it.
+*     corner, 3.01 / 3.48 / 3.21 / 2.93 ns after GNA's 2.1 V point in b. f (V_DS +3 mV, ZC low,
+*     SW's zero-voltage rise): one ZC rise at every corner, 1.36 / 1.63 / 1.68 / 1.14 ns after it.
 *     g05, g1, g2, g3 (V_DS ramping at 3 mV/ns, GNA's 2.1 V point 0.45 / 1.09 / 2.09 / 3.09 ns
 *     before the crossing, SW on the diode at -0.7 V until the crossing, then to 4.2 V): one ZC
-*     rise each at every corner, from SW's crossing 0.93 / 1.20 / 1.26 / 0.73 ns (g05) to
-*     1.77 / 2.46 / 2.21 / 1.60 ns (g3); in g3 the comparator moves 2.42 / 1.96 / 1.72 / 3.16 ns
+*     rise each at every corner, from SW's crossing 0.94 / 1.21 / 1.27 / 0.73 ns (g05) to
+*     1.76 / 2.43 / 2.18 / 1.60 ns (g3); in g3 the comparator moves 2.62 / 2.16 / 1.93 / 3.38 ns
 *     before the latch closes. c1, c2 (GNA rising at -30 mV, crossing at 30 and 2 mV/ns): one ZC
-*     rise each, 2.16 / 2.39 / 2.71 / 1.76 ns and 6.23 / 7.24 / 7.88 / 5.11 ns after the crossing.
-*     d (GNA rising at +30 mV): one ZC rise, 13.2 / 14.9 / 14.4 / 11.7 ns after GNA's 2.1 V
-*     point. e: ZC high 21.0 / 25.8 / 24.5 / 17.6 ns before following a negative V_DS.
-*   The schematic alone (no wiring on LD) closes the latch 3.4-3.7 ns after GNA's 2.1 V point:
+*     rise each, 2.18 / 2.41 / 2.74 / 1.78 ns and 6.24 / 7.24 / 7.89 / 5.12 ns after the crossing.
+*     d (GNA rising at +30 mV; ZC high from b): one fall as the latch opens, then one rise
+*     14.3 / 16.1 / 15.5 / 12.7 ns after GNA's 2.1 V point. e: ZC high 21.1 / 25.8 / 24.5 / 17.7
+*     ns before following a negative V_DS. Supply over 0-462 ns 225 / 214 / 239 / 215 uA.
+*   The schematic alone (no wiring on LD) closes the latch 3.5-3.8 ns after GNA's 2.1 V point:
 *     g05 and g1 pass at every corner, g2 at tt and ff_cold only, g3 at none (same deck,
 *     --schematic); at ff_cold ZC, high from (b), stays high through (d).
 * Not simulated: mismatch in the blank deck; GNA low for under about 30 ns (BLANK then may not
-*   assert before GNA rises: the comparator is not forced, the latch still holds); GNA edges
+*   assert before GNA rises: the comparator is not forced, the latch still holds; reasoned); GNA edges
 *   slower than 1.9 ns (10-90%); VOUT other than 4.2 V (the follower trips at GNA 1.96-2.01 V,
 *   DC sweep at the four corners, first cut); the receiver decks (pll at code 0) with this window.
 * Budget: delay <= 3 ns at 5 mV overdrive (limit 4 ns), supply current <= 250 uA (limit 300 uA),
@@ -132,6 +139,12 @@ xmldn LD SVB LDS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xmldi LDS NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * EN low: LD to VSS (the sink is off then)
 xmldoff LD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LDB: LD inverted near VDD/2. Once the latch has closed MLF shorts the sink, so LD falls the
+* rest of the way at once and BLANK follows within a few ns (until BLANK, INP floats where SW
+* left it, often high, and stage 2 then draws about twice the tail current)
+xmlbp LDB LD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmlbn LDB LD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmlf LDS LDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcld LD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * BLANK = not LD with a low trip point (weak L=4 PMOS against W=1 NMOS): on the way down LD
 * closes the latch first and BLANK follows 2-6 ns later; on the way up BLANK releases the

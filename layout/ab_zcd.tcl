@@ -248,10 +248,12 @@ set NLIST {
     {n 1 4 1 {LDS VSS F VSS LDS} {NB NB NB NB} "xmldi / xmfs / xmldi: LD's 20 uA sink outside, the follower's inside (sharing F)"}
     {n 1 1 0.15 {ZD VSS} {ZCB} "xmdn: timer reset"}
     {n 1 1 0.15 {LDS LD VSS BLANK} {SVB ENB LD} "xmldn / xmldoff / xmbn"}
+    {n 1 0.42 0.15 {LDB VSS LDS} {LD LDB} "xmlbn / xmlf: LD's inverter, the sink's short"}
     {well nsd 0 0 {} {} "timer and blank island"}
     {p 1 1 0.15 {ZD ZS} {ZCB} "xmds2: timer switch"}
     {p 1 1 0.5 {LD VDD ZS VDD LD} {PB PB PB PB} "xmld / xmds1 / xmds1 / xmld (each W=2 as two W=1 fingers): PB copies"}
     {p 1 0.42 4 {BLANK VDD} {LD} "xmbp: weak pull-up of BLANK"}
+    {p 1 0.42 0.15 {LDB VDD} {LD} "xmlbp: LD's inverter"}
 }
 
 
