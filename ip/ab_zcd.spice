@@ -77,9 +77,10 @@
 *     g05 and g1 pass at every corner, g2 at tt and ff_cold only, g3 at none (same deck,
 *     --schematic); at ff_cold ZC, high from (b), stays high through (d).
 * Not simulated: mismatch in the blank deck; GNA low for under about 30 ns (BLANK then may not
-*   assert before GNA rises: the comparator is not forced, the latch still holds; reasoned); GNA edges
-*   slower than 1.9 ns (10-90%); VOUT other than 4.2 V (the follower trips at GNA 1.96-2.01 V,
-*   DC sweep at the four corners, first cut); the receiver decks (pll at code 0) with this window.
+*   assert before GNA rises: the comparator is not forced, the latch still holds; reasoned);
+*   GNA edges slower than 1.9 ns (10-90%); VOUT other than 4.2 V (the follower trips at GNA
+*   1.96-2.01 V, DC sweep at the four corners, first cut); the receiver decks (pll at code 0)
+*   with this window.
 * Budget: delay <= 3 ns at 5 mV overdrive (limit 4 ns), supply current <= 250 uA (limit 300 uA),
 * sigma(offset) <= 4 mV (limit 15 mV at 3 sigma). No offset trim in this cut.
 * Drawn by layout/ab_zcd.tcl; where a device is drawn as fingers the comment says so, and the
