@@ -19,7 +19,7 @@
 *                  per period after RUN (DR5)
 *   cpu_s_per_us   ngspice's analysis time per simulated microsecond (DR15)
 .include from_en.spice
-.param nwin=8 tend={thand + nwin*tper}
+.param nwin=6 tend={thand + nwin*tper}
 * only the vectors the post reads
 .save v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV) v(xrx.PHR0)
 + v(xrx.PHR1) v(xrx.PHR2) i(vmac1)
