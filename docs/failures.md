@@ -265,3 +265,53 @@ attempt was a trial copy of ab_vco on the same deck and seeds (the two notes abo
 Best figure of the block as built: 0.67 ns (best sample) to 1.37 ns (worst). Cause: the spacing error needs
 gate area in the ring, which replaces MIM on nodes whose capacitance sets f0, and gate capacitance does not
 follow the MIM's corner spread. The row stays in signoff/pending with that figure.
+
+## ab_ea: input offset under mismatch took the whole static budget
+- Seen: `bench/blocks/ea_ac.sp`, 10 fixed-seed samples at tt (schematic): the VOUT at which the EA balances
+  spread 4.158-4.222 V (sigma 21 mV), the whole 21 mV static budget at one sigma.
+- Cause: the divider's 0.35 um-wide poly units (about 18 mV of it) and the 10 um2 input pair (VFB - VREF
+  sigma 3.0 mV).
+- Fix: divider units res_high_po_1p41 l=210 (same resistance), pair w=20 l=2, mirror w=16 l=2: sigma 7.1 mV
+  on VOUT (4.186-4.209 V), 1.4 mV at the input; the OTA's phase margin fell from 84-92 to 77-87 deg.
+
+## ab_ea: a kick at RUN's rise
+- Seen: `bench/blocks/ea.sp` (schematic, four corners): VERR dips to 0.00-0.06 V after RUN rises and takes
+  3.2-4.9 us to settle within 10 mV, without overshoot.
+- Cause: the 30 uA sink switches on while O1 is still held at VDD; the charge it puts on C2 returns
+  through R2 with the network's pole (about 1.2 us).
+- Not fixed: the duty stays at its floor while VERR is below the floor tap's 0.6 V, so the hand-off does
+  not see it; a slowed sink switch would remove it.
+
+## ab_zcd: the code-0 window sized on the schematic
+- Seen: a ~3.5 ns ramp on LD (`bench/blocks/zcd_blank.sp --schematic`, four corners) closed the latch
+  3.4-3.7 ns after GNA's 2.1 V point: case g3 (the gate 3 ns early) got no ZC rise at any corner, g2 none
+  at ss_cold and ss_hot.
+- Cause: coming up from the body diode (INP at -0.7 V) the comparator needs 1.4-1.7 ns after the crossing.
+- Fix: the same sizes with LD's drawn wiring (48 fF) close the latch 6.3-7.5 ns after GNA's 2.1 V point
+  (extracted); g3 passes with 1.9-3.4 ns to spare. The schematic alone still misses g2 and g3; every deck
+  simulates the extracted layout.
+
+## ab_zcd: arming the code-0 window by V_DS did not survive extraction
+- Tried: a skewed copy of stage 2 latched as GNA falls, so that the long window opens only when V_DS is
+  above about -14 mV (the cases with the gate early but the current still near zero).
+- Schematic: the trip sat at -11.5 to -15.8 mV over the corners; cases b and b2 (V_DS -20 and -30 mV at
+  GNA's fall) were not armed and every g case was. Extracted (tt, ss_hot): no g case armed, the copy's
+  output rose 0.11 to 0.60 V over 14 ns, and the delay row went to 3.51-4.12 ns (over 4 ns at ss_hot).
+- Cause: the copy's output is a high-impedance node carrying 5-10 uA into 16.6 fF.
+- Fix: removed. Cases b, b2 and f of the blank deck now give one ZC rise each (after the dead time, when
+  the high side's edge moves SW): with the current negative at GNA's fall, a crossing within 3 ns and the
+  high side's own edge after the 1-2.5 ns dead time look alike on SW. Reasoned, not yet run in the
+  receiver: at code 0 such an edge comes early and the loop moves the gate later, toward the crossing.
+
+## ab_zcd layout: the longer logic row broke the latch-up rule
+- Seen: Magic's LU.3 (P-diffusion within 15 um of an N-tap), 18 errors near x = 82 um, after two cells
+  were added to the logic row for the V_DS-armed window.
+- Fix: a tap cell in the row; the cells left with that window.
+
+## ab_zcd: the blank follows the latch late
+- Seen: BLANK asserts 20-29 ns after GNA falls (extracted blank deck), against 10-15 ns in the first cut;
+  the blank deck's mean supply rose from 198 to 230 uA at tt.
+- Cause: until BLANK, INP stays high through the second sense switch, so stage 2 carries about twice the
+  tail; BLANK's weak pull-up starts only once LD's ramp tails off.
+- Partial fix: LD's inverter shorts the ramp's sink once the latch has closed (BLANK at 16-27 ns, 225 uA);
+  the static supply row is unchanged at 240 uA at tt.
