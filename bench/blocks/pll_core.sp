@@ -14,8 +14,8 @@ ab_pll in a closed loop: lock from EN, static phase error, a missed REF edge
 * err_max_ns (largest |FB - REF| from 0.3 us after tgear); with miss = 1: miss_us (time of the removed
 * edge), exc_ns (largest |FB - REF| after it), recover_us (removed edge to the edge after which the error
 * stays under 1 ns; recovered = 0 if it never does before the last 4 periods), slips (jumps of the error
-* by more than T/2 after it: cycles slipped). Max step 0.25 ns: with 1 ns a kit flop flipped state in
-* one long step.
+* by more than T/2 after it: cycles slipped). Max step 0.25 ns, the receiver decks' step (with 1 ns
+* the kit flops of the former PFD flipped state in one long step; the static PFD was not run at 1 ns).
 .include ../../ip/ab_pll.spice
 .param ph=0 gear=1 tstop=5u tgear=2.5u miss=0 tmiss=3.5u
 .param per={1/6.78e6}
