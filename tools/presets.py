@@ -41,10 +41,9 @@ F0 = 6.78e6
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "bench" / "rectifier_presets.spice"
 # what a column is made from: the netlists (ab_zcd through its layout script), the fixture, the receiver's
-# bench wiring, the snapshot deck and the rectifier deck that trims and reads it
+# bench wiring and the snapshot decks
 SOURCES = ["ip/*.spice", "layout/ab_zcd.tcl", "bench/fixture.spice", "bench/receiver.spice",
-           "bench/from_en.spice", "bench/snap.sp", "bench/snap_code.sp", "bench/rectifier.sp",
-           "bench/run_state.spice"]
+           "bench/from_en.spice", "bench/snap.sp", "bench/snap_code.sp"]
 # nodes that bench/run_state.spice presets itself, with the rectifier's perturbations
 PARAM_NODES = {"v(xrx.verr)": "p_verr", "v(xrx.xea.c1t)": "p_c1t", "v(xrx.xea.x)": "p_x",
                "v(voutb)": "p_voutb", "v(vcout)": "p_vcout", "v(vout)": "p_vout", "v(vdrv)": "p_vdrv"}
