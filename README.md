@@ -111,12 +111,14 @@ the hand-off sequencer, clocked at P0's rise, so a change of code cannot pass a 
 | state | when | bridge | PLL |
 |---|---|---|---|
 | OFF | EN low | gates off (passive diodes); OVP may turn both low sides on | off, VCTRL preset |
-| ACQUIRE | EN high, RUN low, TMODE low | both low sides on (D = 0), so REF is the i*R_on crossing; code 2; the EA preset to the floor duty | gear high |
-| RUN | set by LOCK, latched; cleared by EN low, NOREF (REF missing about 4 periods) or TMODE | pulses from P0/P8, duty from the EA; enters at code 2 with D at its floor (the crossing keeps its phase), then one code step every 8 periods toward PH | gear high until the code is at PH with LOCK high at an 8-period tick, then low |
-| TEST | TMODE high | gates off (OVP still acts) | REF = TCLK |
+| ACQUIRE | EN high, RUN low, TMODE low | both low sides on (D = 0), so REF is the i*R_on crossing; code 2; the EA preset to the floor duty | acquisition pump (GEAR high) |
+| RUN | set by LOCK, latched; cleared by EN low, NOREF (REF missing about 4 periods), TMODE, or LOCK low for 8 periods (7 P0 edges) | pulses from P0/P8, duty from the EA; enters at code 2 with D at its floor (the crossing keeps its phase), then one code step every 8 periods toward PH | RUN pump (GEAR low) throughout, through code steps, PH changes, OVP returns and LOCK drops |
+| TEST | TMODE high | gates off (OVP still acts) | REF = TCLK, acquisition pump |
 
 OVP: above 4.26 V both low sides turn on until 4.24 V, whatever EN, LOCK or TMODE; after the burst the code
-returns through code 2 and steps again, as at RUN's entry.
+returns through code 2 and steps again, as at RUN's entry. A loss of lock in RUN (LOCK low for 8 periods)
+clears RUN, so ACQUIRE (both low sides on) stops the wrong-timed pulses, relocks with the acquisition pump
+and hands off again from code 2 (DR22).
 
 ## Phase codes
 
@@ -139,27 +141,30 @@ loop above the peak of P(D), where a longer pulse delivers less power.
 | switching frequency | 6.78 MHz (T = 147.49 ns), tap step T/16 = 9.22 ns |
 | bridge | QN 18 mm, QP 33 mm, L = 0.5 um (g5v0d10v5) |
 | ramp | 0 to 1.2 V in T/2 (19 uA into a 1 pF MIM) |
-| EA | two-stage Miller OTA, VOUT/3.5 against VREF, mid-band gain 84, zero 7.6 kHz, pole 120 kHz; preset to 0.45 V while RUN is low |
-| ZCD | 7.7-11.2 mV hysteresis (extracted), ZC held high >= 14 ns, decision held while QNA is off |
+| EA | two-stage Miller OTA, VOUT/3.5 against VREF, network mid-band gain 11 (VOUT to VERR 2.88), zero 6.0-10.2 kHz, pole 100-170 kHz over the corners; OTA alone 73-75 dB, 5.3-9.3 MHz, 77-87 deg (bench/blocks/ea_ac.sp, schematic); preset to 0.45 V while RUN is low |
+| regulation loop (by hand) | crossover about 20 kHz per A/V of modulator gain dI/dVERR: 12-30 kHz for -0.50 to -1.51 A/V with 75-86 deg at every corner and load (the EA's measured response, C_OUT 22 uF, 42 and 210 Ohm; ip/ab_ea.spice has the table); the rectifier bench measures dI/dVERR and pm_deg at each corner |
+| ZCD | 7.7-11.3 mV hysteresis (extracted), ZC held high >= 14 ns; the sense path and latch stay open 6.3-7.5 ns after GNA's fall (a second sense switch gated from the latch enable), so a gate edge up to 3 ns early at code 0 keeps its crossing (DR19); then the decision is held while QNA is off |
 | OVP | 4.26 V rising, 4.24 V falling: a divider of 71 equal poly units tapped at 20/71 against VREF, hysteresis (20.2-20.4 mV) in the divider; 23-30 uA; 0.23-0.47 us from a 1 mV/ns crossing |
-| PLL | pump 10.4 uA (gear high) / 1 uA (RUN), R 19.6 / 51 kOhm, C1 54 pF; pump timer about T/4; lock detector near window T/44 (3.4 ns), 5T/44 once locked |
+| PLL | nine-NAND PFD of static gates (DR20); pump 12.3-12.8 uA (ACQUIRE) / 1.14-1.27 uA (RUN), R 15 / 43 kOhm, C1 109 pF; pump timer about T/4 (a missed REF edge pumps 31-40 ns); lock detector near window T/44 (3.4 ns), 5T/44 once locked |
+| PLL loop (by hand, `ip/ab_pfdcp.spice`) | ACQUIRE 497-568 kHz, 58-63 deg; RUN over the tank factor k: k = 1.05 143-167 kHz, 68-74 deg; k = 2 258-297 kHz, 60-65 deg; k = 3 368-419 kHz, 50-55 deg (tt / ss_cold / ss_hot / ff_cold; Icp and Kvco from bench/blocks/pfdcp.sp, schematic). Below the 150 kHz floor at ss_cold, k = 1.05 (143 kHz): a code-dependent RUN pump would close it and needs a code port on ab_pfdcp |
 
 ## Layout: ab_zcd
 
 ![ab_zcd layout](docs/ab_zcd_layout.png)
 
-ab_zcd is drawn by `layout/ab_zcd.tcl` (Magic, `make layout`; the plot by `layout/plot.py`) in 113.9 x 30.2 um
-(3,444 um2). The PMOS sit above a metal1 routing channel and the NMOS below it. The input pair is one
+ab_zcd is drawn by `layout/ab_zcd.tcl` (Magic, `make layout`; the plot by `layout/plot.py`) in 127.1 x 30.6 um
+(3,896 um2). The PMOS sit above a metal1 routing channel and the NMOS below it. The input pair is one
 diffusion of sixteen W=5/L=0.5 fingers with an end dummy on each side; M1 and M2 sit in drain-sharing pairs
 in the order A B B A B A A B, so both centroids fall at the strip's middle. The pair shares an n-tap ring
 with the tail's ten W=4 fingers and their reference diode. The NMOS loads lie under the pair as twelve
 W=0.75 fingers in the mirror-symmetric order M3 M6 M4 M5 M6 M3, with end dummies; the hysteresis pair
 shares its source between its two fingers. The thick-oxide sense switch and clamp form one strip on an
-isolated PGND substrate inside their own PGND p-tap ring; the thin NMOS sit in VSS p-tap rings. The logic
+isolated PGND substrate inside their own PGND p-tap ring, with the second sense switch (gated by the latch
+enable) at both ends of that strip; the thin NMOS sit in VSS p-tap rings. The logic
 row of kit cells lies between two rings, with the MIM capacitors of the deglitch above the timer devices.
 Every port is labelled on metal1 in the top cell. The channel's tracks are assigned in the script from this
 block's own nets (nets whose extents do not overlap share a track). `signoff run signoff/ab_zcd.toml`: DRC
-clean in KLayout and Magic, LVS 73 devices and 8 ports matched, 349 fF of extracted wiring; the planted
+clean in KLayout and Magic, LVS 79 devices and 8 ports matched, 395 fF of extracted wiring; the planted
 layout fault (`tests/faults/layout_pair_drain.patch`, a drain pair of the input pair on the wrong net) is
 caught by LVS. The GDS is built into build/ and not committed.
 
@@ -173,17 +178,28 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed is
     make rectifier                      # the whole receiver at tt: efficiency, VOUT, control current, losses
     make sim BENCH=pll CORNER=ss_cold   # one bench at one corner
     make test                           # what CI runs (.ci/run): pytest, then signoff run on signoff/*.toml
-    make presets CORNER=tt              # the rectifier bench's presets at a corner (lock, hand-off, state)
-    make trim CORNER=tt                 # a rectifier run, then VERR's preset moved to zero C_OUT's current
+    make presets                        # the rectifier's whole-state presets at the four corners (bench/snap.sp)
+    make trim                           # rectifier runs, then VERR's preset moved to the zero of C_OUT's current
+    make states                         # the settled code-1 state at ss_cold (bench/snap_code.sp) for the code-0 case
+    make cases [CORNER=tt]              # the receiver's disturbance and bad-input cases (bench/case_*.sp)
     make step | make ovp | make startup # runs outside CI; results in docs/outside_ci.md
     signoff sim bench/blocks.toml BENCH --corner tt   # a block deck (bench/blocks/*.sp) while designing
 
+Presets (DR21): a receiver run that starts in RUN begins from a whole state, every node's voltage and the
+inductors' currents at one instant of a settled run from EN (`bench/snap.sp`), written by
+`tools/presets.py` into `bench/rectifier_presets.spice` (generated; do not edit), one column a corner, each
+with a checksum of the files it was made from (ip/, the layout script, the fixture, the receiver wiring, the
+snapshot decks). `tests/test_presets.py` fails when a column is stale: remake them with `make presets`
+(about 40 minutes on eight cores) after such a change, then `make trim`.
+
 Files: `ip/` one block a file (hand-written SPICE, sizes explained beside each device); `bench/` the decks,
-the coil fixture (`fixture.spice`), the receiver with its control inputs (`receiver.spice`), the RUN-state
-presets (`run_state.spice`, and `rectifier_presets.spice`, generated by `tools/presets.py`); `bench/blocks/` block decks used while designing; `tools/` the
-measurements .meas cannot make (with tests in `tests/`); `signoff/` the configuration, the locked limits
-and the pending list; `docs/` failures, the review table and runs outside CI; `doc/design_review.rst` the
-cases of the second review.
+the coil fixture (`fixture.spice`), the receiver with its control inputs (`receiver.spice`), the start from
+EN (`from_en.spice`), the RUN-state presets (`run_state.spice`, `rectifier_presets.spice` and
+`code1_presets.spice`, generated by `tools/presets.py`), the cases (`case_*.sp`, `case_body.spice`);
+`bench/blocks/` block decks used while designing; `tools/` the measurements .meas cannot make (with tests in
+`tests/`); `tests/faults/` the planted faults; `signoff/` the configurations, the locked limits and the
+pending list; `docs/` failures, the review table and runs outside CI; `doc/design_review.rst` the cases of
+the second review.
 
 References (cited, not included): "A Cost-Effective Adaptive Rectifier for Low Power Loosely Coupled
 Wireless Power Transfer Systems" (Ozalevli et al.), Sec. III (principle, deglitch and hysteresis of the
