@@ -19,6 +19,14 @@
 * slave's gate overdrives.
 * A register starts defined: its slave by the clear, its master by the leakage of its open transmission
 * gate to its D (no bistable node).
+* Simulated: bench/blocks/timing.sp (schematic; bench taps, LOCK at 50 ns, PH = 5, then 10 and 4; OVP; P0
+* held high 2.5 periods; LOCK low 3 periods at 92 T, then 14 periods from 98 T), tt / ss_cold / ss_hot /
+* ff_cold: code 2, 3, 4, 5 at 8-period steps, 6 and 7 after PH 10, 2 at OVP, then 3, 4 toward PH 4; no move
+* of more than one tap; GEAR falls 0.03 / 0.02 / -0.02 / 0.02 ns from RUN's rise; the 3-period LOCK drop
+* leaves RUN high; the 14-period drop clears RUN 6.81 periods after LOCK's fall at every corner, GEAR
+* rising with it, and RUN returns 0.28 / 0.44 / 0.41 / 0.21 ns after LOCK with the code at 2. Pulses of
+* D = 0.7: 51.2 / 50.8 / 50.9 / 51.3 ns. RRST 1.66 / 2.47 / 2.27 / 1.21 ns at P0M's rising edge. P0 -> INA
+* 0.76 / 1.33 / 1.22 / 0.56 ns. Supply 5.9 / 4.9 / 5.3 / 6.6 uA in RUN.
 .subckt ab_timing P0 P8 P4 P12 PWMO ZC TCLK TMODE EN LOCK NOREF OVP PH0 PH1 PH2 PH3 VDD VSS
 + INA INB RRST REF GEAR RUN LSON GATEN PHR0 PHR1 PHR2 PHR3
 * --- REF multiplexer (copied in ab_drvrep)
