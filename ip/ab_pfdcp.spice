@@ -105,6 +105,14 @@ xd v dnb0 VSS VSS VDD VDD d sky130_fd_sc_hd__nand2_1
 xe d f VSS VSS VDD VDD e sky130_fd_sc_hd__nand2_1
 xf e rstb VSS VSS VDD VDD f sky130_fd_sc_hd__nand2_1
 xdn d e rstb VSS VSS VDD VDD dnb0 sky130_fd_sc_hd__nand3_1  $ dnb0 low: DN
+* latch-node capacitors, about 20 fF each (MIM 3 x 3 um): at the receiver decks' 0.25 ns time step a bare
+* latch of kit gates (tens of fF, a time constant well under a step) was solved into its other state at a
+* REF edge (pll deck at tt); with these the capacitive current over a step, about 150 uA, is of the gates'
+* own drive, so a step keeps the latch's state. They slow each latch edge by about 0.2 ns.
+xcb b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcc c VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xce e VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcf f VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xrs a b d e VSS VSS VDD VDD rst sky130_fd_sc_hd__nand4_1  $ rst low: both sides active
 xr1 rst VSS VSS VDD VDD r1 sky130_fd_sc_hd__inv_1  $ two inverters and the and3 delay the reset: both pump
 xr2 r1 VSS VSS VDD VDD r2 sky130_fd_sc_hd__inv_1  $ sides fully on at zero error (no dead zone)

@@ -315,3 +315,20 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   tail; BLANK's weak pull-up starts only once LD's ramp tails off.
 - Partial fix: LD's inverter shorts the ramp's sink once the latch has closed (BLANK at 16-27 ns, 225 uA);
   the static supply row is unchanged at 240 uA at tt.
+
+## PLL in the receiver: the nine-NAND PFD's latch solved into its other state
+- Seen: the pll deck at tt (schematic, ab_zcd extracted, the static PFD with C1 109 pF) never locked
+  in 8.24 us: FB - REF wandered from -50 to +64 ns with cycle slips and LOCK stayed low; the snapshot runs
+  of make presets (bench/snap.sp, 8.5-10.9 us) locked and handed off at ss_cold and ss_hot but not at tt
+  or ff_cold. A debug copy of the deck saving the PFD's nodes (not committed): at 742.36 ns REF rose with
+  the REF side armed (b high, c low since REF's fall at 668.6 ns), and within that one 0.25 ns step b fell
+  and c rose with no reset (rstb stayed high), so UP never came and DN ran 79 ns until the timer.
+  `bench/blocks/pfdcp.sp`-style replays of the same REF and FB waveforms into ab_pfdcp alone (0.05 and
+  0.25 ns steps) did not lose the edge.
+- Cause: the cross-coupled NAND latch b/c has two stable states with a = 1; its nodes carry tens of fF,
+  a time constant well under the decks' 0.25 ns step, and the solver converged to the other state. A
+  static latch does not by itself keep a solver step from losing an edge; DR20's fault is a simulation
+  artefact of the step as much as of the flops.
+- Fix tried: a 20 fF MIM on each latch node (b, c, e, f), so that the capacitive current over a step is of
+  the gates' own drive. Its runs (pll at tt and ff_cold, bench/blocks/pfdcp.sp at tt) are listed in
+  docs/outside_ci.md; the presets and the receiver rows wait on them.
