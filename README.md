@@ -7,20 +7,22 @@ phase tap (code PH, 16 taps of T/16) and the PWM duty D set the reactive and the
 that the coil sees, so the receiver regulates without a post-regulator. The gate path's delay is cancelled by
 a replica in the PLL's feedback (ab_drvrep), so edges stay on their tap across corners.
 
-The bridge and drivers are g5v0d10v5 devices on VOUT; the control runs on a 1.8 V rail. This release is
+The bridge and drivers are g5v0d10v5 devices on VOUT; the control runs on a 1.8 V rail. This head is
 the whole receiver as hand-written transistor schematics with estimated wire loads, except the zero-crossing
 comparator ab_zcd, which is drawn (a Magic script), extracted and simulated as its layout in every deck. It
-carries the repairs of the review of the first cut (DR11-DR16): RUN enters at code 2 with the duty at its
-floor and steps one tap every 8 periods toward PH; the comparator holds its decision while QNA is off; P0/P8
-pass a copy of the tap mux's path; the charge pump steers its idle current into a node held at VCTRL and
-bounds what a missed REF edge can pump; the lock detector is a 59-device transistor circuit; ab_timing's
-state logic is hand-written transistors (492 devices, 818 as kit cells). At the typical corner it holds
-100 mA at 4.197 V with 86.3 % efficiency (schematic, ab_zcd extracted) and locks through the hand-off in
-5.8 us (at 1.62 V the loop locks but slips cycles at codes 0-1 of the pll deck's sweep); ss_hot holds 100 mA at 4.198 V with 76.6 %; ss_cold delivers 100 mA at 92.0 % but its VERR preset,
-trimmed before ab_zcd was drawn, leaves C_OUT at -2.5 mA (not held); ff_cold does not lock (the PFD's flops miss clock edges there), the phase
-margin is under 45 deg and the code sweep of the tap error has not completed. The OVP trip holds +/-20 mV
-over mismatch and corners; the VCO's tap spacing does not hold under mismatch. Next come the real-number
-model and the test-mode logic. What is not built or not met is listed in `signoff/pending`.
+carries the repairs of the review of the corners cut (DR17-DR22) at block level: the EA's mid-band gain
+lowered about 8x for a 12-30 kHz regulation loop; the acquisition pump in ACQUIRE only (GEAR = !RUN) and a
+RUN pump of 1.25 uA with 43 kOhm on C1 109 pF; RUN cleared after 8 periods of LOCK low; a PFD of static
+gates; the comparator's sense path and latch held open 6.3-7.5 ns after the gate falls (a code-0 edge up to
+3 ns early keeps its crossing). The benches were rebuilt around whole-state presets (every node's voltage and
+the inductors' currents of a settled run, with checksums), a rectifier judged at the interpolated zero of
+C_OUT's current, and a pll bench that ends at the hand-off plus a settled window.
+Not yet shown on this head: the receiver rows. The first snapshot runs locked and handed off at ss_cold and
+ss_hot but not at tt and ff_cold, where the PFD's latch was solved into its wrong state at a REF edge within
+one 0.25 ns step (docs/failures.md); 20 fF on each latch node is the repair under test, after which the
+presets are remade (make presets, make trim) and the receiver rows run. The table below keeps the corners
+release's CI figures for the receiver rows, marked so, beside this head's block figures. What is not built
+or not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -46,13 +48,12 @@ model and the test-mode logic. What is not built or not met is listed in `signof
 ## Results
 
 Figures from the schematic view (transistors with estimated wire loads, no mismatch unless said). The
-rectifier's rows (output, efficiency, control current, loop stability), the pll's, the ZCD's and the
-mismatch rows are from CI's own run of this release (`signoff run signoff/alert_bridge.toml` on a clean
-clone): schematic with ab_zcd extracted, as every receiver deck now simulates it; other figures say which view they had ("schematic" alone: ab_zcd's
-schematic, from runs before it was drawn). Runs:
-`signoff sim signoff/alert_bridge.toml BENCH --corner CORNER` of this release's decks (the rectifier from
-the presets in `bench/rectifier_presets.spice`); CI runs the same benches at every corner with
-`signoff run signoff/alert_bridge.toml`. Rows not met are in `signoff/pending` with their reasons.
+receiver rows (output, efficiency, control current, loop stability, lock, tap error) are from CI's run of
+the corners release, the head before this one's DR17-DR22 repairs (`signoff run signoff/alert_bridge.toml`
+on a clean clone, schematic with ab_zcd extracted), except where a cell says "this head"; those rows have
+not been run on this head's circuit. The ZCD rows are this head's (extracted layout, `signoff sim
+signoff/alert_bridge.toml zcd --corner CORNER`, 40 samples at each corner). Rows not met are in
+`signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -62,9 +63,9 @@ the presets in `bench/rectifier_presets.spice`); CI runs the same benches at eve
 | loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 42.4 deg at 93 kHz | 39.7 deg at 97 kHz | 40.5 deg at 63 kHz | 66.4 deg at 33 kHz (from a state that delivers no power: not a figure of the product) | pending |
 | lock time (lock_us, pll) | <= 10 us | 5.76 us (static error 0.47 ns) | LOCK and RUN 6.53 us, gear down 7.69 us; edges left 2 ns in the sweep: no figure | LOCK and RUN 4.54 us, gear down 8.0 us; edges 2.9-3.3 ns off before tsweep: no figure | no lock: the PFD's flops miss REF edges (docs/failures.md) | pending |
 | tap error (tap_err_ns, pll) | <= 2 ns | codes 1-5 within 1.96 ns, code 6 3.5 ns, code 7 up to 9.0 ns (two LOCK drops in the sweep) | cycles slipped at codes 0-1 (LOCK dropped at 11.5 us) | cycles slipped at codes 0-1 (LOCK dropped at 14.5 us) | not locked | pending |
-| ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.26 ns | 3.54 ns | 3.91 ns | 2.81 ns | met (extracted layout) |
-| ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 257 uA | 223 uA | met (extracted layout) |
-| ZCD offset (offset_mv, zcd, 40 samples at tt) | +/-15 mV at 3 sigma | -10.8 to +14.8 mV (sigma 4.28 mV) | | | | met, with 0.15 mV to spare (extracted layout; the schematic gave sigma 3.57 mV) |
+| ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.28 ns | 3.55 ns | 3.90 ns | 2.81 ns | this head: met (extracted layout); signoff run signoff/ab_zcd.toml: 3.27 / 3.56 / 3.93 / 2.81 ns |
+| ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 258 uA | 223 uA | this head: met (extracted layout) |
+| ZCD offset (offset_mv, zcd, 40 samples) | +/-15 mV at 3 sigma | -9.7 to +13.7 mV (sigma 3.89 mV) | -8.1 to +15.3 mV | -8.7 to +15.2 mV | -10.4 to +12.9 mV | this head: met at tt, where the row runs its samples (extracted layout); over at ss_cold and ss_hot when sampled there (listed, zcd-offset-trim) |
 | OVP trip error (bench mm_ovp, deck bench/blocks/ovp.sp; the project's rows ovp_trip_error_up/_dn, ovp_trip_corner_up/_dn) | +/-20 mV on VOUT | mean +/- 3 sigma -5.7 to +8.1 mV up, -6.1 to +7.9 mV down (10 samples); nominal +1.1 / +0.8 mV | +0.5 / +0.1 mV | +0.9 / +0.7 mV | +2.0 / +1.7 mV | met (schematic) |
 | VCO tap spacing under mismatch (mm_vco; vco_tap_spacing_mm) | <= 0.4 ns, every sample | 0.67 to 1.37 ns (10 samples; 0.13 ns without mismatch) | | | | pending |
 | driver replica tracking under mismatch (mm_drvrep; replica_tracking_mm) | +/-0.8 ns, every sample | +0.010 to +0.067 ns (10 samples) | | | | met (schematic) |
@@ -79,9 +80,12 @@ Other figures (schematic):
 | coil current, bridge lag at tt | 0.45 A peak, bridge fundamental 64.9 deg behind the current, D = 0.75, code 3 | rectifier, tt, ab_zcd extracted |
 | modulator gain, output conductance at tt | dI/dVERR -1.78 A/V, dI/dVOUT -0.82 A/V (runs 2 and 3 of the rectifier deck) | rectifier, tt |
 | hand-off at tt | LOCK and RUN 3.50 us after EN, code 2 -> 3 at 4.59 us, gear down 5.78 us, gate-edge error 1.3 ns falling to 0.5-0.7 ns; with the 0.27 uA pump the crossing stepped -3.5 ns at RUN's entry and the error drifted to 2.1 ns | the pll deck to tsweep at tt (make presets), 1 uA and 0.27 uA RUN pumps |
-| comparator blanking | no ZC edge at GNA's fall at any corner; one rise at GNA's rise or at the crossing | bench/blocks/zcd_blank.sp |
+| comparator blanking (this head) | a gate 0.5-3 ns early at code 0 (cases g05-g3): one ZC rise each, 0.9-2.4 ns after SW's crossing, at every corner; no edge with V_DS positive at GNA's fall (a); one rise in b, b2 and f (the current still negative at GNA's fall, listed); the latch closes 6.3-7.5 ns after GNA's 2.1 V point | bench/blocks/zcd_blank.sp, extracted |
 | lock detector | lock after 8.8 / 12.0 / 12.2 / 6.0 cycles at zero error; near window 3.5 ns, 17 ns once locked; NOREF 519-665 ns | bench/blocks/lockdet.sp |
-| charge pump | RUN 1.07 / 1.04 uA (up / down) at tt, static error -0.06 ns alone; a missed REF edge pumps 31-40 ns | bench/blocks/pfdcp.sp |
+| charge pump (this head, before the latch capacitors) | RUN 1.14-1.27 uA, ACQUIRE 11.9-12.8 uA over the corners; static error from the pump alone -0.04 to +0.15 ns (RUN), +0.03 to +0.08 ns (ACQUIRE) at 0.8 V; a missed REF edge pumps 31.3-39.9 ns; idle-node OTA 75-80 deg, settled 129-186 ns after VDD's ramp | bench/blocks/pfdcp.sp, four corners |
+| PLL alone (this head, before the latch capacitors) | lock from EN 3.90 us (tt), 3.00 us (ff_cold), static error -0.26 / +0.19 ns | bench/blocks/pll_core.sp, GEAR high |
+| error amplifier (this head) | OTA 73.0-75.2 dB, 5.3-9.3 MHz, 77-87 deg; VERR at rest 0.441-0.447 V after RUN, no overshoot for VOUT +20 mV | bench/blocks/ea_ac.sp, bench/blocks/ea.sp, four corners |
+| ab_timing (this head) | GEAR falls with RUN (within 0.03 ns); LOCK low 3 periods: RUN holds; 14 periods: RUN clears 6.81 periods after LOCK's fall, back with the code at 2 when LOCK returns | bench/blocks/timing.sp, four corners |
 | simulation cost (DR9, DR15) | 177-214 CPU-seconds per simulated us with ab_timing at 492 transistors (818 as kit cells), eight runs at once; 265-275 before; CI 4825 s wall on 8 cores, about 403 CPU-minutes of ngspice analysis | CI's run of this release |
 
 ## Signal interface (ab_rx)
