@@ -12,6 +12,7 @@
 #                                  with the checksum of its sources
 #   make states                    the settled code-1 state at ss_cold (bench/snap_code.sp) for the code-0 case
 #   make cases [CORNER=tt]         the receiver's disturbance and bad-input cases (bench/case_*.sp), from the presets
+#   make crossings                 each block's shortest deck at the corner crossings (bench/crossings.toml)
 #   make trim [CORNERS=...]        a rectifier run at each corner, then VERR's preset moved to the zero of C_OUT's
 #                                  mean current
 SHELL := /bin/bash
@@ -22,7 +23,7 @@ JOBS ?= $(shell nproc)
 CORNERS ?= tt ss_cold ss_hot ff_cold
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim states cases clean
+.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim states cases crossings clean
 
 rectifier: layout
 	signoff sim $(CONFIG) rectifier --corner tt
@@ -88,6 +89,16 @@ cases: layout
 	for k in $(CASES); do \
 	  signoff sim bench/cases.toml $$k --corner $(CORNER) --out build/cases/$$k > build/cases_$$k.log 2>&1 & \
 	done; wait; grep -h "^[a-z_]* = " build/cases/*/spec/*/$(CORNER)/run.log
+
+# Outside CI: each block's shortest deck at the corner crossings (bench/crossings.toml), two runs at a time,
+# pll_core last; logs and runs in build/crossings/
+CROSSINGS ?= ff_hot_lv ss_rclow ff_rchigh
+CROSS_BENCHES ?= zcd zcd_blank ea_ac ramp pwm ovpblk pfdcp pll_vco pll_tapmux lockdet timing driver pll_core
+crossings: layout
+	@mkdir -p build/crossings
+	for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do echo "$$b $$c"; done; done | \
+	  xargs -P 2 -L 1 sh -c 'signoff sim bench/crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
+	    --out build/crossings/$${0}_$$1 > build/crossings/$${0}_$$1.log 2>&1 || echo "$$0 $$1: failed"'
 
 clean:
 	rm -rf build

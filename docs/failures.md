@@ -332,3 +332,15 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
 - Fix tried: a 20 fF MIM on each latch node (b, c, e, f), so that the capacitive current over a step is of
   the gates' own drive. Its runs (pll at tt and ff_cold, bench/blocks/pfdcp.sp at tt) are listed in
   docs/outside_ci.md; the presets and the receiver rows wait on them.
+
+## Corner crossings: four blocks miss outside the sign-off corners (make crossings)
+- ab_lockdet at ss with low R and C (ss_rclow): LOCK kept through a steady 25 ns error (no drop; a 70 ns
+  step drops after 5.2 cycles). Cause, reasoned: the limiter's 75 kOhm x 0.4 pF (about 30 ns) falls to
+  about 23 ns with the passives and cuts the sink before 25 ns. Not fixed.
+- ab_vco at ff, 105 C, 1.62 V (ff_hot_lv): the range's bottom is 5.84 MHz, above f0 - 25 % (5.42 MHz), so
+  lock sits near VCTRL 0.39 V, below the pump's 0.5-1.1 V. Cause: fast thresholds when hot with low Rv and C
+  raise the whole range. Not fixed.
+- PLL loop by hand: Kvco follows 1/(Rv C), 12.7-26.9 MHz/V over the crossings, so at k = 3 the margin is
+  47.4 deg (ss_rclow) and 43.0 deg (ff_hot_lv), and at k = 1.05 the crossover 125 kHz (ff_rchigh). Not
+  fixed: a Kvco held against the RC corner, or the code-dependent RUN pump.
+- pll_core: no LOCK within 5 us at any crossing, run before the PFD's latch capacitors; not rerun.

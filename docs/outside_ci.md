@@ -8,7 +8,6 @@ result is recorded here with the run that made it, or the plain statement that i
 | `make step` (`bench/rectifier_step.sp`) | the receiver from the presets with a 100 -> 90 mA load step at 2 us, 60 us recorded: the transient check of the margin that the rectifier bench takes from the loop broken at VERR | not run: about 60 us of whole-receiver simulation, about 4 CPU-hours a corner at the present cost (about 240 CPU-seconds per simulated us) |
 | `make ovp` (`bench/ovp.sp`) | DR3: 9 V, 210 Ohm, EN low for 10 us then high, at ss_hot and ff_cold; vout_max_v <= 4.284 V | not run on the whole receiver; ab_ovp alone (the divider of 71 equal units) trips at 4.2605-4.2620 V rising and 4.2401-4.2417 V falling at the four corners (`bench/blocks/ovp.sp`, schematic); the first cut tripped at 4.255-4.260 V and 4.235-4.241 V |
 | `make startup` (`bench/startup.sp`) | start-up from an empty C_OUT at tt | not run: it needs the undervoltage lockout (later work), and charging 22 uF to 4.2 V takes about 1 ms, far beyond a transistor run; the deck covers the first 20 us only |
-| crossings (slow and cold, fast and hot at low supply, passives against transistors) | each block's shortest deck at the specification's crossings | not built yet (listed in signoff/pending) |
 | `make presets` (`bench/presets.toml`, bench snap: `bench/snap.sp`) | from EN through the hand-off to the corner's code, 16 periods there, every vector from a period before the snapshot to 5 after it; `tools/presets.py snap` writes the whole state (892 values) into the corner's column with its checksum | run once on this release's circuit before the PFD's latch capacitors (schematic, ab_zcd extracted, the static PFD): LOCK, RUN and the hand-off at ss_cold (code 2, snapshot at 8.54 us) and ss_hot (code 4, 10.90 us); no LOCK at tt and ff_cold (snapshots at 10.90 us with RUN low). Those columns are stale after the PFD change and are not committed; the committed presets file is the corners release's (old format), so the rectifier deck cannot run from it until make presets is run again |
 | `make states` (bench snapcode: `bench/snap_code.sp`) | the settled code-1 state at ss_cold with VREF at 1.3 V (the duty at its floor) for the code-0 case | run once before the PFD change: LOCK and RUN, code 1 at 10.90 us, VERR at 0 V (the floor); stale after the PFD change, not committed |
 | `make cases` (`bench/cases.toml`, `bench/case_*.sp`) | from the presets: the EMF's phase stepped 90 deg (DR22), the bridge pushed about 20 ns late and 10 ns early (DR12), REF missing, EN low for 2 us, TMODE high without TCLK, PH 9 in RUN, and (at ss_cold, from make states) the code-1 to code-0 step (DR19) | built; not run yet (they need the presets) |
@@ -16,3 +15,4 @@ result is recorded here with the run that made it, or the plain statement that i
 | the circuit fault (`tests/faults/ovp_pair_gate_tap.patch`) | signoff's faults check on a configuration holding only the mm_ovp and ea_ac benches (a throwaway copy of the configuration in build/, not committed) | caught: `faults 1 of 1 items passed`; in a whole run the faults check reused the main run's clean results (no second clean run) |
 | pll deck at tt (`signoff sim signoff/alert_bridge.toml pll --corner tt`) | this release's bench before the PFD's latch capacitors | no LOCK in 8.24 us (locked = 0; FB - REF from -50 to +64 ns with cycle slips), 191 CPU-seconds per simulated us; the cause is in docs/failures.md |
 | `make trim` (bench trim: `bench/rectifier.sp`) | rectifier runs at each corner, then `tools/presets.py trim` moves VERR and the EA's C1 plate to the zero of C_OUT's current interpolated between runs 1 and 2 | built; not run on whole-state presets yet |
+| `make crossings` (`bench/crossings.toml`) | each block's shortest deck at ff, 105 C, 1.62 V (ff_hot_lv); ss transistors with low R and C at -40 C, 1.62 V (ss_rclow); ff transistors with high R and C at -40 C, 1.98 V (ff_rchigh); slow and cold is the sign-off corner ss_cold | run once (schematic, ab_zcd extracted; ab_pfdcp before its latch capacitors). Met: ab_zcd (delay 3.55 / 2.81 / 3.48 ns, supply 229 / 223 / 236 uA, the blank cases' edge counts, g3 with 1.65-3.90 ns to spare), ab_ea's OTA (70.5-75.2 dB, 72-87 deg), ab_ramp (1.07-1.35 V at T/2), ab_pwm (2.7-4.9 ns), ab_ovp (trip errors within 1.5 mV), ab_tapmux (skew 6-24 ps), ab_driver and ab_drvrep (dead time 1.22-2.00 ns, tracking within 0.09 ns), ab_timing's sequences. Missed: ab_lockdet at ss_rclow (LOCK never drops on a steady 25 ns error; 70 ns drops after 5.2 cycles); ab_vco at ff_hot_lv (the range's bottom 5.84 MHz against 5.42 MHz, so lock sits near VCTRL 0.39 V); the PLL loop by hand (k = 3: 47.4 deg at ss_rclow, 43.0 deg at ff_hot_lv; k = 1.05: 125 kHz at ff_rchigh); pll_core no LOCK within 5 us at any crossing (run before the PFD's latch capacitors, the same failure as in the receiver's pll deck at tt is likely, not shown); RRST 1.21 / 1.09 ns at ff_rchigh, under the 1.2 ns wanted (the ramp's reset with it not run). Not run: pll_core longer than 5 us, the receiver, mismatch at the crossings (an unintended 40-sample zcd run gave +15.31 mV at 3 sigma at ss_rclow, +12.9 mV at ff_rchigh) |
