@@ -16,3 +16,6 @@ result is recorded here with the run that made it, or the plain statement that i
 | pll deck at tt (`signoff sim signoff/alert_bridge.toml pll --corner tt`) | this release's bench before the PFD's latch capacitors | no LOCK in 8.24 us (locked = 0; FB - REF from -50 to +64 ns with cycle slips), 191 CPU-seconds per simulated us; the cause is in docs/failures.md |
 | `make trim` (bench trim: `bench/rectifier.sp`) | rectifier runs at each corner, then `tools/presets.py trim` moves VERR and the EA's C1 plate to the zero of C_OUT's current interpolated between runs 1 and 2 | built; not run on whole-state presets yet |
 | `make crossings` (`bench/crossings.toml`) | each block's shortest deck at ff, 105 C, 1.62 V (ff_hot_lv); ss transistors with low R and C at -40 C, 1.62 V (ss_rclow); ff transistors with high R and C at -40 C, 1.98 V (ff_rchigh); slow and cold is the sign-off corner ss_cold | run once (schematic, ab_zcd extracted; ab_pfdcp before its latch capacitors). Met: ab_zcd (delay 3.55 / 2.81 / 3.48 ns, supply 229 / 223 / 236 uA, the blank cases' edge counts, g3 with 1.65-3.90 ns to spare), ab_ea's OTA (70.5-75.2 dB, 72-87 deg), ab_ramp (1.07-1.35 V at T/2), ab_pwm (2.7-4.9 ns), ab_ovp (trip errors within 1.5 mV), ab_tapmux (skew 6-24 ps), ab_driver and ab_drvrep (dead time 1.22-2.00 ns, tracking within 0.09 ns), ab_timing's sequences. Missed: ab_lockdet at ss_rclow (LOCK never drops on a steady 25 ns error; 70 ns drops after 5.2 cycles); ab_vco at ff_hot_lv (the range's bottom 5.84 MHz against 5.42 MHz, so lock sits near VCTRL 0.39 V); the PLL loop by hand (k = 3: 47.4 deg at ss_rclow, 43.0 deg at ff_hot_lv; k = 1.05: 125 kHz at ff_rchigh); pll_core no LOCK within 5 us at any crossing (run before the PFD's latch capacitors, the same failure as in the receiver's pll deck at tt is likely, not shown); RRST 1.21 / 1.09 ns at ff_rchigh, under the 1.2 ns wanted (the ramp's reset with it not run). Not run: pll_core longer than 5 us, the receiver, mismatch at the crossings (an unintended 40-sample zcd run gave +15.31 mV at 3 sigma at ss_rclow, +12.9 mV at ff_rchigh) |
+| pll deck at tt and ff_cold with the PFD's latch capacitors (`signoff sim signoff/alert_bridge.toml pll --corner ...`) | this release's bench on this head's circuit | tt: lock_us 6.86 us (LOCK, RUN, the hand-off to code 3 and every gate edge within 2 ns from then), pull-in 0.44 us, entry step -3.73 ns, window error 0.49 ns worst, static error -0.27 ns, no LOCK or RUN drop, one ZC rise a period, 225 CPU-seconds per simulated us (schematic, ab_zcd extracted). ff_cold: stopped by the bench's 40-minute limit with nine runs on eight cores (9.42 us of receiver), no figure |
+| pfdcp at tt with the latch capacitors (`signoff sim bench/blocks.toml pfdcp --corner tt`) | the pump alone after the change | unchanged within the figures' precision: static error +0.04 ns (ACQUIRE) and +0.01 ns (RUN) at 0.8 V, a missed REF edge pumps 34.5 / 34.2 ns, the OTA 77 deg in both gears, settled 145 ns after VDD's ramp |
+| `make presets` on this head (with the latch capacitors) | the snapshot runs from EN | tt: LOCK, RUN and code 3 at the snapshot (9.72 us); ss_hot: code 4 (10.90 us); ss_cold: RUN and LOCK still low at its snapshot (8.54 us: the run's end assumes LOCK by 5 us; the code-1 run of make states at ss_cold, 10.90 us long, was in RUN at code 1 at its end); ff_cold: see below. The columns carry the checksum of this head's sources |
