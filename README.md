@@ -61,7 +61,7 @@ signoff/alert_bridge.toml zcd --corner CORNER`, 40 samples at each corner). Rows
 | efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.3 % | 92.0 % | 76.6 % | -1 (see output) | efficiency_typ met (and the 85 % stretch); efficiency pending |
 | control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.500 mA | 0.392 mA | 0.497 mA | 0.499 mA | met |
 | loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 42.4 deg at 93 kHz | 39.7 deg at 97 kHz | 40.5 deg at 63 kHz | 66.4 deg at 33 kHz (from a state that delivers no power: not a figure of the product) | pending |
-| lock time (lock_us, pll) | <= 10 us | 5.76 us (static error 0.47 ns) | LOCK and RUN 6.53 us, gear down 7.69 us; edges left 2 ns in the sweep: no figure | LOCK and RUN 4.54 us, gear down 8.0 us; edges 2.9-3.3 ns off before tsweep: no figure | no lock: the PFD's flops miss REF edges (docs/failures.md) | pending |
+| lock time (lock_us, pll) | <= 10 us | this head: 6.86 us (static error -0.27 ns, window error 0.49 ns, no drops; pll deck at tt) | this head: the snapshot run at 8.54 us was not locked yet; corners release: no figure | this head: the snapshot run locked and handed off to code 4 by 10.90 us (pll deck not run); corners release: no figure | this head: the pll deck ran past its 40-minute limit; corners release: no lock | met at tt; pending |
 | tap error (tap_err_ns, pll) | <= 2 ns | codes 1-5 within 1.96 ns, code 6 3.5 ns, code 7 up to 9.0 ns (two LOCK drops in the sweep) | cycles slipped at codes 0-1 (LOCK dropped at 11.5 us) | cycles slipped at codes 0-1 (LOCK dropped at 14.5 us) | not locked | pending |
 | ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.28 ns | 3.55 ns | 3.90 ns | 2.81 ns | this head: met (extracted layout); signoff run signoff/ab_zcd.toml: 3.27 / 3.56 / 3.93 / 2.81 ns |
 | ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 258 uA | 223 uA | this head: met (extracted layout) |
