@@ -18,9 +18,12 @@ run at 6.5 V, D = 1, with both worst residual offsets.
 2. The output row could pass on C_OUT's preset charge
 ----------------------------------------------------
 With VOUT preset at 4.2 V, a bridge that delivers too little still passes ``vout_v`` for tens of
-microseconds. Held for the plan. Fixed in ``bench/rectifier.sp``: ``vout_v`` is the window's mean VOUT only
-when C_OUT's mean current over the window is within 1 mA of zero and the duty is off its floor (0.5) and
-ceiling (1); otherwise it prints -1, a miss, and ``vout_held = 0``.
+microseconds. Held for the plan. Fixed in ``bench/rectifier.sp`` and ``tools/rectifier_post.py``: the deck
+runs at the VERR preset and 20 mV above it with the same settle and window, the post interpolates to the zero
+of C_OUT's mean current and prints ``vout_v`` there only when that zero lies within two steps of the preset,
+VERR there is inside the EA's range and the duty is off its floor (0.5) and ceiling (1); otherwise it prints
+-1, a miss, and ``vout_valid = 0`` (DR18). Tested by ``tests/test_posts.py``; the deck's first receiver runs
+on this head are in ``docs/outside_ci.md``.
 
 3. Production test sees the previous code's LOCK
 -----------------------------------------------
@@ -45,5 +48,6 @@ rising edge, where the power codes' feedback taps (P9..P15) are all high, so bit
 whose tap is moving; in RUN the hand-off sequencer steps it one tap toward PH every 8 periods
 (``bench/blocks/timing.sp`` at tt: 2, 3, 4, 5 at 8-period steps with PH = 5, the gear released 8 periods
 after the last step). The pll bench steps the code down to 0 and up to 7 through the sequencer. Still
-open, listed (``ph-stepping``): a PH change that lands on the code register's clock edge (the comparator's
-inputs move asynchronously) is not simulated.
+open, listed (``ph-stepping``): a PH change on the register's clock edge runs in ``bench/blocks/timing.sp`` at
+the four corners (one-tap steps only); in the receiver, the case of PH set to 9 in RUN (``make cases``) is
+built and not run yet.
