@@ -19,3 +19,6 @@ result is recorded here with the run that made it, or the plain statement that i
 | pll deck at tt and ff_cold with the PFD's latch capacitors (`signoff sim signoff/alert_bridge.toml pll --corner ...`) | this release's bench on this head's circuit | tt: lock_us 6.86 us (LOCK, RUN, the hand-off to code 3 and every gate edge within 2 ns from then), pull-in 0.44 us, entry step -3.73 ns, window error 0.49 ns worst, static error -0.27 ns, no LOCK or RUN drop, one ZC rise a period, 225 CPU-seconds per simulated us (schematic, ab_zcd extracted). ff_cold: stopped by the bench's 40-minute limit with nine runs on eight cores (9.42 us of receiver), no figure |
 | pfdcp at tt with the latch capacitors (`signoff sim bench/blocks.toml pfdcp --corner tt`) | the pump alone after the change | unchanged within the figures' precision: static error +0.04 ns (ACQUIRE) and +0.01 ns (RUN) at 0.8 V, a missed REF edge pumps 34.5 / 34.2 ns, the OTA 77 deg in both gears, settled 145 ns after VDD's ramp |
 | `make presets` on this head (with the latch capacitors) | the snapshot runs from EN | tt: LOCK, RUN and code 3 at the snapshot (9.72 us); ss_hot: code 4 (10.90 us); ss_cold: RUN and LOCK still low at its snapshot (8.54 us: the run's end assumes LOCK by 5 us; the code-1 run of make states at ss_cold, 10.90 us long, was in RUN at code 1 at its end); ff_cold: see below. The columns carry the checksum of this head's sources |
+| `make presets` at ff_cold (this head) | the snapshot run from EN | LOCK, RUN and code 4 at the snapshot (10.90 us): the four columns are committed with this head's checksum |
+| rectifier from this head's presets (`signoff sim bench/presets.toml trim --corner tt / ss_hot`, the rectifier deck) | runs 1-3 at tt and ss_hot, before any trim | tt run 1: the duty at its floor (0.496, VERR 0.444 V: the EA had not left its preset in the snapshot run), 152 mA delivered (C_OUT +52 mA), 90.6 % (run 1's input and output powers, schematic, ab_zcd extracted), control current 0.517 mA, coil 0.456 A peak; run 1 took 1192 CPU-seconds for 2.51 us (475 per us, eight runs on eight cores). ss_hot: run 1 D 0.511, 120 mA (C_OUT +20.2 mA), 80.5 %; run 2 (+19 mV) 114.7 mA: dI/dVERR about -0.29 A/V, so the zero of C_OUT's current lies 3.7 steps away, beyond the post's 2. Both columns need make trim (not run) before the output row can be judged; run 3 and the posts had not finished when the session ended |
+| `make cases` at tt (this head's presets) | noref, tmode, early, late, lockloss | noref (the EMF removed at 0.3 us): LOCK fell after 452 ns, RUN cleared 1352 ns after the step (6.1 periods after LOCK, before NOREF), 8 periods of power returned before it, then ACQUIRE at code 2. tmode: RUN cleared 1.5 ns after TMODE, LOCK fell after 404 ns, no power returned, the code at PH (3). early (EMF +24.4 deg, the bridge about 10 ns early): no LOCK or RUN drop, code 3 kept (DR12: recovered). late (-48.8 deg, about 20 ns late): LOCK fell after 338 ns and RUN cleared 6.86 periods later with no power returned, then ACQUIRE at code 2, not regained within the 3 us run (DR12 asks for recovery with no RUN drop: missed). lockloss (DR22) had not finished when the session ended; enlow, ph9 and code0 not run |
