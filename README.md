@@ -17,12 +17,14 @@ gates; the comparator's sense path and latch held open 6.3-7.5 ns after the gate
 3 ns early keeps its crossing). The benches were rebuilt around whole-state presets (every node's voltage and
 the inductors' currents of a settled run, with checksums), a rectifier judged at the interpolated zero of
 C_OUT's current, and a pll bench that ends at the hand-off plus a settled window.
-Not yet shown on this head: the receiver rows. The first snapshot runs locked and handed off at ss_cold and
-ss_hot but not at tt and ff_cold, where the PFD's latch was solved into its wrong state at a REF edge within
-one 0.25 ns step (docs/failures.md); 20 fF on each latch node is the repair under test, after which the
-presets are remade (make presets, make trim) and the receiver rows run. The table below keeps the corners
-release's CI figures for the receiver rows, marked so, beside this head's block figures. What is not built
-or not met is listed in `signoff/pending`.
+Not yet shown on this head: the receiver rows at the operating point. The bare latch of the static PFD was
+solved into its wrong state at a REF edge within one 0.25 ns step (docs/failures.md); with 20 fF on each
+latch node the pll deck at tt locks in 6.86 us, and the snapshot runs of make presets lock and hand off at
+tt, ss_hot and ff_cold (ss_cold not yet at its snapshot instant). Those presets hold the floor duty (the EA
+had not left its preset), delivering 152 mA at tt and 120 mA at ss_hot, so the rectifier's zero of C_OUT's
+current lies beyond its post's reach until make trim is run (docs/outside_ci.md). The table keeps the
+corners release's CI figures for the receiver rows, marked so, beside this head's block figures. What is not
+built or not met is listed in `signoff/pending`.
 
 ## Block diagram
 
