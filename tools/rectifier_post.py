@@ -7,7 +7,8 @@ and rectifier_main.txt (run 1's VOUTB, LOCK, RUN, VERR, coil current, ZC, GNA, R
 grid, and the current out of the chip's VOUT pin), and prints:
   efficiency_pct, duty   at the zero of C_OUT's mean current, interpolated between runs 1 and 2 (VERR at
                    its preset and 20 mV above, the same settle and window, DR18); efficiency -1 (a miss)
-                   when either run's input or output power is at or below zero
+                   when either run's input or output power is at or below zero, or when the zero lies
+                   more than EXTRAPOLATE steps from run 1
   verr_zero_v      VERR at that zero; zero_x, where it lies as a fraction of the step from run 1 to run 2
   vout_valid, vout_v   vout_v is the output at which the EA's integrator rests (mean VOUT - 3.5 (mean V(X)
                    - VREF), X the EA's inverting node, dV(X)/dVOUT = 2/7), interpolated to the zero; it is
@@ -164,7 +165,8 @@ def measure(folder):
     # at the zero of C_OUT's current, between runs 1 and 2 (DR18)
     x = zero_fraction(r[0]["icout_ma"], r[1]["icout_ma"])
     eff = [efficiency(run["pin_mw"], run["pload_mw"]) for run in r[:2]]
-    out["efficiency_pct"] = at(x, *eff) if min(eff) > 0 else -1.0
+    # an efficiency read further than EXTRAPOLATE steps away is not the operating point's: a miss
+    out["efficiency_pct"] = at(x, *eff) if min(eff) > 0 and abs(x) <= EXTRAPOLATE else -1.0
     out["duty"] = at(x, r[0]["duty"], r[1]["duty"])
     out["verr_zero_v"] = at(x, r[0]["verr_avg_v"], r[1]["verr_avg_v"])
     out["zero_x"] = x
