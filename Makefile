@@ -13,8 +13,9 @@
 #   make states                    the settled code-1 state at ss_cold (bench/snap_code.sp) for the code-0 case
 #   make cases [CORNER=tt]         the receiver's disturbance and bad-input cases (bench/case_*.sp), from the presets
 #   make crossings                 each block's shortest deck at the corner crossings (bench/crossings.toml)
-#   make trim [CORNERS=...]        a rectifier run at each corner, then VERR's preset moved to the zero of C_OUT's
-#                                  mean current
+#   make trim [CORNERS=...] [DVERR=a,b,c]   bench/trim.sp at each corner with VERR's preset moved by each
+#                                  dverr, then VERR's preset moved to the interpolated zero of C_OUT's mean
+#                                  current between the two points that bracket it (tools/presets.py scan)
 SHELL := /bin/bash
 CONFIG := signoff/alert_bridge.toml
 BENCH ?= rectifier
@@ -22,6 +23,8 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CORNERS ?= tt ss_cold ss_hot ff_cold
 PDK_ROOT ?= /opt/pdk
+DVERR ?= -0.04,0,0.04
+SCANJOBS ?= 3
 
 .PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim states cases crossings clean
 
@@ -71,10 +74,12 @@ presets: layout
 
 trim: layout
 	for c in $(CORNERS); do \
-	  signoff sim bench/presets.toml trim --corner $$c --out build/presets/trim_$$c > build/trim_$$c.log 2>&1 & \
+	  signoff sim bench/presets.toml trimscan --corner $$c --at dverr=$(DVERR) -j $(SCANJOBS) \
+	    --out build/presets/scan_$$c > build/scan_$$c.log 2>&1 & \
 	done; wait
 	for c in $(CORNERS); do \
-	  python3 tools/presets.py trim build/presets/trim_$$c/spec/trim/$$c $$c --source "make trim ($$c)" || exit 1; \
+	  python3 tools/presets.py scan build/presets/scan_$$c/spec/trimscan $$c \
+	    --source "make trim ($$c, dverr $(DVERR))" || exit 1; \
 	done
 
 # Outside CI: the settled code-1 state at ss_cold with the duty at its floor, for the code-0 case (DR19)

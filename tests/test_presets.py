@@ -140,3 +140,26 @@ def test_committed_presets_are_fresh():
     assert presets.main(["check"]) == 0
     assert presets.main(["check", "--out", str(presets.ROOT / "bench" / "code1_presets.spice"),
                          "--corners", "ss_cold"]) == 0
+
+
+def test_scan_step_brackets_the_zero(tmp_path):
+    # +30 mA at 80 mV, -10 mA at 160 mV: zero at 80 + 80 * 30 / 40 = 140 mV; the points in any order
+    points = [(0.16, -10.0), (0.08, 30.0), (0.24, -40.0)]
+    assert presets.scan_step(points) == pytest.approx(0.14)
+    assert presets.scan_step(list(reversed(points))) == pytest.approx(0.14)
+    # a zero below the first point needs no second bracket: a negative step is found too
+    assert presets.scan_step([(-0.04, 12.0), (0.0, -4.0)]) == pytest.approx(-0.01)
+    with pytest.raises(waves.MeasureError):
+        presets.scan_step([(0.08, 30.0), (0.16, 10.0)])                 # both above zero: no bracket
+    with pytest.raises(waves.MeasureError):
+        presets.scan_step([(0.08, 30.0)])
+    for i, (d, c) in enumerate(points):
+        run = tmp_path / f"p{i}"
+        run.mkdir()
+        (run / "run.log").write_text(f"dverr_used = {d}\nicout_ma = {c}\n")
+    assert sorted(presets.scan_points(tmp_path)) == sorted(points)
+    (tmp_path / "p0" / "run.log").write_text("dverr_used = 0.16\n")    # a run that printed no current
+    with pytest.raises(waves.MeasureError):
+        presets.scan_points(tmp_path)
+    with pytest.raises(waves.MeasureError):
+        presets.scan_points(tmp_path / "none")

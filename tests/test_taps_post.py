@@ -100,3 +100,8 @@ def test_restart_check_per_period_known_answer():
     assert rows[0][0] == pytest.approx(0.7e-9, abs=0.06e-9) and rows[1][1] == pytest.approx(0.1)
     with pytest.raises(waves.MeasureError):
         restart_check.per_period(t, fb, np.zeros_like(t), cur, 0.0, 2, 0.9)   # REF never rises
+    # uneven steps: 0.2 A for the first tenth of a period in 1000 points, 0 A for the rest in 100 points;
+    # the mean over time is 20 mA, where a plain mean of the samples gives about 180 mA
+    t = np.concatenate([np.linspace(0, 0.1 * T, 1000, endpoint=False), np.linspace(0.1 * T, T, 100)])
+    cur = np.where(t < 0.1 * T, 0.2, 0.0)
+    assert restart_check.time_mean(t, cur, 0.0, T) == pytest.approx(0.020, abs=0.001)

@@ -2,6 +2,7 @@
 
 usage: python3 tools/presets.py snap RUN_FOLDER CORNER [--at T] [--source S] [--out FILE]
        python3 tools/presets.py trim RECTIFIER_FOLDER CORNER [--source S] [--out FILE]
+       python3 tools/presets.py scan SCAN_FOLDER CORNER [--source S] [--out FILE]
        python3 tools/presets.py check [--out FILE] [--corners C ...]
 
 snap reads RUN_FOLDER/snap.raw (ngspice's binary raw file of a run that saved every vector around the
@@ -19,6 +20,9 @@ so that a run started from it with uic goes on where the snapshot was taken (DR2
 trim reads a rectifier run's log (its runs 1 and 2, at VERR's preset and 20 mV above it) and moves the
 corner's p_verr and p_c1t by the step that brings C_OUT's mean current to zero (tools/rectifier_post.py's
 interpolation).
+scan reads every run.log under SCAN_FOLDER (bench/trim.sp at several dverr, the points of one --at sweep)
+and moves p_verr and p_c1t by the dverr at which C_OUT's mean current, linear between the two neighbouring
+points that bracket zero, is zero; it fails when no pair of points brackets zero.
 check recomputes the checksum of the files the presets are made from (SOURCES) and fails (exit 1) when a
 corner's column (of --corners, all four by default) is missing or was made from other files: a stale
 preset.
@@ -154,9 +158,38 @@ def trim_step(log):
     return x * (v["verr_avg_v_r2"] - v["verr_avg_v_r1"])
 
 
+def scan_step(points):
+    """The dverr (V) at the zero of C_OUT's mean current from [(dverr, icout_ma)], between the two
+    neighbouring points (in dverr) whose currents bracket zero."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise waves.MeasureError(f"a scan needs two points or more, not {len(points)}")
+    if len({d for d, _ in points}) != len(points):
+        raise waves.MeasureError("two scan points at the same dverr")
+    for (d1, i1), (d2, i2) in zip(points, points[1:]):
+        if i1 == 0:
+            return d1
+        if (i1 > 0) != (i2 > 0) or i2 == 0:
+            return d1 + (d2 - d1) * i1 / (i1 - i2)
+    raise waves.MeasureError("no two points bracket zero C_OUT current: "
+                             + ", ".join(f"{d * 1e3:+.0f} mV -> {i:.1f} mA" for d, i in points))
+
+
+def scan_points(folder):
+    """[(dverr, icout_ma)] from the run.log files under folder (one per point of the sweep)."""
+    logs = sorted(Path(folder).rglob("run.log"))
+    if not logs:
+        raise waves.MeasureError(f"{folder}: no run.log")
+    points = []
+    for log in logs:
+        v = waves.log_values(log, ["dverr_used", "icout_ma"])
+        points.append((v["dverr_used"], v["icout_ma"]))
+    return points
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("action", choices=["snap", "trim", "check"])
+    parser.add_argument("action", choices=["snap", "trim", "scan", "check"])
     parser.add_argument("folder", nargs="?")
     parser.add_argument("corner", nargs="?", choices=CORNERS)
     parser.add_argument("--at", type=float, help="snap: the last point at or before this time (s)")
@@ -176,12 +209,12 @@ def main(argv):
         print(f"presets: every column made from the sources as they are ({now})")
         return 0
     if args.folder is None or args.corner is None:
-        parser.error("snap and trim need a run folder and a corner")
+        parser.error("snap, trim and scan need a run folder and a corner")
     folder, col = Path(args.folder), CORNERS.index(args.corner)
-    if args.action == "trim":
+    if args.action in ("trim", "scan"):
         if not made[col]:
             raise waves.MeasureError(f"the {args.corner} column was never generated: nothing to trim")
-        step = trim_step(folder / "run.log")
+        step = trim_step(folder / "run.log") if args.action == "trim" else scan_step(scan_points(folder))
         for key in TRIMMED:
             table[key][col] += step
         sums[col] = now

@@ -20,6 +20,13 @@ import waves  # noqa: E402
 F0 = 6.78e6
 
 
+def time_mean(time, value, start, end, points=4001):
+    """The mean of value over [start, end] in time (linear between samples): a simulator's raw file steps
+    unevenly, so a plain mean of its samples weights the busy parts of the period."""
+    grid = np.linspace(start, end, points)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
 def per_period(time, fb, ref, ivout, t0, periods, half):
     """[(FB rise - REF rise, mean VOUT-pin current)] for each period k from t0 + k T, REF's rise opening it."""
     per = 1 / F0
@@ -34,7 +41,7 @@ def per_period(time, fb, ref, ivout, t0, periods, half):
         inside = (time >= t0 + k * per) & (time < t0 + (k + 1) * per)
         if np.count_nonzero(inside) < 10:
             raise waves.MeasureError(f"period {k} has too few points")
-        out.append((f - r[0], float(np.mean(ivout[inside]))))
+        out.append((f - r[0], time_mean(time, ivout, t0 + k * per, t0 + (k + 1) * per)))
     return out
 
 

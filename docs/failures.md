@@ -344,3 +344,22 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   47.4 deg (ss_rclow) and 43.0 deg (ff_hot_lv), and at k = 1.05 the crossover 125 kHz (ff_rchigh). Not
   fixed: a Kvco held against the RC corner, or the code-dependent RUN pump.
 - pll_core: no LOCK within 5 us at any crossing, run before the PFD's latch capacitors; not rerun.
+
+## Rectifier presets: the duty held at its floor
+- Seen: the rectifier deck from this head's untrimmed presets at tt delivered 152 mA at D = 0.496 (C_OUT
+  +52 mA) in run 1 and the same in run 2 (VERR 20 mV higher), so the post's two-run interpolation had no
+  gain to work with and printed vout_v = -1 and efficiency_pct = -1; ss_hot 120 and 115 mA.
+- Cause: the snapshot runs end about 16 periods after the hand-off, while the EA's integrator (12-30 kHz
+  crossover) still sits at the floor-duty preset that it holds until RUN; at the floor the duty does not
+  follow VERR, and the zero of C_OUT's current lay 100-400 mV of VERR away, beyond two 20 mV steps.
+- Fix: make trim became a scan (bench/trim.sp, one run a point of signoff sim's --at dverr sweep; tools/
+  presets.py scan interpolates between the two points that bracket zero C_OUT current). The points and
+  the moves are in docs/outside_ci.md.
+
+## Restart check: a plain mean of uneven samples
+- Seen: tools/restart_check.py gave 19.7 mA between the snapshot run and the run restarted from its
+  whole state at tt (FB - REF within 0.14 ns), though VERR, VOUT and the coil current's peak agreed.
+- Cause: it took each period's VOUT-pin current as the mean of the snapshot's raw samples, which ngspice
+  spaces unevenly (dense at the switching edges); the restarted run's trace is on a uniform grid.
+- Fix: a mean over time (time_mean, the trace interpolated on a uniform grid), with a known-answer test on
+  uneven steps; the same pair of runs then differs by 0.83 mA.
