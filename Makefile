@@ -10,6 +10,7 @@
 #                                  (from EN through the hand-off, then 16 periods at the corner's code), then
 #                                  tools/presets.py writes that corner's column of bench/rectifier_presets.spice
 #                                  with the checksum of its sources
+#   make taps-states [CORNERS=...] the taps bench's states, 8 codes a corner (tools/taps_states.sh)
 #   make states                    the settled code-1 state at ss_cold (bench/snap_code.sp) for the code-0 case
 #   make cases [CORNER=tt]         the receiver's disturbance and bad-input cases (bench/case_*.sp), from the presets
 #   make crossings                 each block's shortest deck at the corner crossings (bench/crossings.toml)
@@ -26,7 +27,7 @@ PDK_ROOT ?= /opt/pdk
 DVERR ?= -0.04,0,0.04
 SCANJOBS ?= 3
 
-.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim states cases crossings clean
+.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim taps-states states cases crossings clean
 
 rectifier: layout
 	signoff sim $(CONFIG) rectifier --corner tt
@@ -64,12 +65,16 @@ startup: layout
 ovp: layout
 	for corner in ss_hot ff_cold; do signoff sim bench/outside_ci.toml ovp --corner $$corner; done
 
+# ss_cold locks later (LOCK at 7.3 us) than the hand-off time that snap.sp assumes, so its snapshot is later
 presets: layout
 	for c in $(CORNERS); do \
-	  signoff sim bench/presets.toml snap --corner $$c --out build/presets/snap_$$c > build/presets_$$c.log 2>&1 & \
+	  case $$c in ss_cold) at="--at tsnap=10.62e-6";; *) at=;; esac; \
+	  signoff sim bench/presets.toml snap --corner $$c $$at --out build/presets/snap_$$c \
+	    > build/presets_$$c.log 2>&1 & \
 	done; wait
 	for c in $(CORNERS); do \
-	  python3 tools/presets.py snap build/presets/snap_$$c/spec/snap/$$c $$c --source "make presets ($$c)" || exit 1; \
+	  python3 tools/presets.py snap $$(ls -d build/presets/snap_$$c/spec/snap/*/ | head -n 1) $$c \
+	    --source "make presets ($$c)" || exit 1; \
 	done
 
 trim: layout
@@ -81,6 +86,15 @@ trim: layout
 	  python3 tools/presets.py scan build/presets/scan_$$c/spec/trimscan $$c \
 	    --source "make trim ($$c, dverr $(DVERR))" || exit 1; \
 	done
+
+# Outside CI: the taps bench's 32 states (bench/taps_presets.spice), by tools/taps_states.sh at each corner:
+# the corner's own code from its rectifier preset with the duty at its floor, then one code at a time up to 7
+# and down to 0 (code table on emf: tt 3, ss_cold 2, ss_hot and ff_cold 4)
+taps-states: layout
+	pids=; for c in $(CORNERS); do \
+	  case $$c in tt) k=3;; ss_cold) k=2;; *) k=4;; esac; \
+	  tools/taps_states.sh $$c $$k & pids="$$pids $$!"; \
+	done; s=0; for p in $$pids; do wait $$p || s=1; done; exit $$s
 
 # Outside CI: the settled code-1 state at ss_cold with the duty at its floor, for the code-0 case (DR19)
 states: layout

@@ -20,7 +20,7 @@
 * crossover_khz (DR16, DR18).
 .param rload=42 vrefv=1.2 tvref=1 vrefv2=1.2 ten=0 vtank0=0
 .param tper=147.4926n
-.param nset=4 nwin=8 tw1={nset*tper} tw2={tw1+nwin*tper} tend={tw2+1n}
+.param nset=3 nwin=6 tw1={nset*tper} tw2={tw1+nwin*tper} tend={tw2+1n}
 .param ilstep_t1=1 ilstep_a=0
 .param dverr=0 dvout=0
 * phase code from the table on emf: 6.5 V -> 2, 7.75 V -> 3, 9 V -> 4

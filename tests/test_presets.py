@@ -163,3 +163,33 @@ def test_scan_step_brackets_the_zero(tmp_path):
         presets.scan_points(tmp_path)
     with pytest.raises(waves.MeasureError):
         presets.scan_points(tmp_path / "none")
+
+
+def test_taps_entries_round_trip_and_check(tmp_path):
+    _tree(tmp_path)
+    out = tmp_path / "taps.spice"
+    snap = tmp_path / "run"
+    _snap(snap)
+    (snap / "run.log").write_text((snap / "run.log").read_text() + "code_state = 5\n")
+    presets.tapsnap(snap, "ss_hot", 5, out, tmp_path, "first")
+    table, made, sums, sources = presets.read_taps(out)
+    i = presets.taps_entry("ss_hot", 5)
+    assert i == 2 * 8 + 5 and made[i] and sum(made) == 1 and "first" in sources[i]
+    assert table["v(xrx.vctrl)"][i] == pytest.approx(1.5) and table["v(xrx.vctrl)"][0] == pytest.approx(1.5)
+    # a second entry keeps the first; its values differ (the raw file's last point is shifted by 1)
+    _snap(snap)
+    (snap / "run.log").write_text((snap / "run.log").read_text() + "code_state = 0\n")
+    presets.tapsnap(snap, "tt", 0, out, tmp_path, "second")
+    table, made, _, _ = presets.read_taps(out)
+    assert made[0] and made[i] and sum(made) == 2
+    # the check: only the two entries exist, so a corner's eight are missing
+    assert presets.main(["tapscheck", "--taps", str(out), "--root", str(tmp_path), "--corners", "tt"]) == 1
+    for k in range(1, 8):
+        (snap / "run.log").write_text(f"phi_used = 0\nt_snap = {4.3 * T:.9e}\ncode_state = {k}\n")
+        presets.tapsnap(snap, "tt", k, out, tmp_path, "more")
+    assert presets.main(["tapscheck", "--taps", str(out), "--root", str(tmp_path), "--corners", "tt"]) == 0
+    (tmp_path / "ip" / "ab_x.spice").write_text(".subckt ab_x a b\n.ends\n")            # a changed netlist
+    assert presets.main(["tapscheck", "--taps", str(out), "--root", str(tmp_path), "--corners", "tt"]) == 1
+    # a run that held another code than the one asked for
+    with pytest.raises(waves.MeasureError):
+        presets.tapsnap(snap, "tt", 3, out, tmp_path, "wrong")

@@ -105,3 +105,36 @@ def test_restart_check_per_period_known_answer():
     t = np.concatenate([np.linspace(0, 0.1 * T, 1000, endpoint=False), np.linspace(0.1 * T, T, 100)])
     cur = np.where(t < 0.1 * T, 0.2, 0.0)
     assert restart_check.time_mean(t, cur, 0.0, T) == pytest.approx(0.020, abs=0.001)
+
+
+def _taps_bench(folder, errors, t_end=1.5e-6, t_win=0.6e-6):
+    """The taps bench's eight runs: code k's legs off by errors[k] (ns, both legs), each run its own file."""
+    for k in range(8):
+        sub = folder / f"c{k}"
+        sub.mkdir(exist_ok=True)
+        _write(sub, lambda z, e=errors[k]: e * 1e-9, lambda z, e=errors[k]: e * 1e-9, k=k, t_end=t_end, t_win=t_win)
+        (folder / f"taps_edges_c{k}.txt").write_bytes((sub / "taps_edges.txt").read_bytes())
+    times = "\n".join(f"Total analysis time (seconds) = {10 + k}" for k in range(8))
+    (folder / "run.log").write_text(f"t_per = {T}\nt_win = {t_win}\nt_end = {t_end}\nv_dd = 1.8\n"
+                                    f"t_sim_us = 4\n{times}\n")
+
+
+def test_taps_bench_worst_code_either_order(tmp_path):
+    # code 5 is the worst at -1.7 ns; the others within 0.6 ns of either sign
+    errors = [0.2, -0.3, 0.5, 0.1, -0.6, -1.7, 0.4, 0.3]
+    _taps_bench(tmp_path, errors)
+    out = taps_post.measure(tmp_path)
+    assert out["codes_judged"] == 8
+    assert out["tap_err_ns"] == pytest.approx(1.7, abs=0.1)
+    assert out["tap_err_c5_ns"] == pytest.approx(1.7, abs=0.1) and out["tap_err_c0_ns"] == pytest.approx(0.2, abs=0.1)
+    assert out["cpu_s_per_us"] == pytest.approx(sum(10 + k for k in range(8)) / 4)
+    _taps_bench(tmp_path, list(reversed(errors)))                 # the worst now at code 2
+    out = taps_post.measure(tmp_path)
+    assert out["tap_err_ns"] == pytest.approx(1.7, abs=0.1) and out["tap_err_c2_ns"] == pytest.approx(1.7, abs=0.1)
+
+
+def test_taps_bench_missing_code_fails(tmp_path):
+    _taps_bench(tmp_path, [0.1] * 8)
+    (tmp_path / "taps_edges_c6.txt").unlink()
+    with pytest.raises(waves.MeasureError):
+        taps_post.measure(tmp_path)

@@ -1,6 +1,6 @@
-"""After a deck that holds the receiver at one phase code from a settled state (the code-step cases): the
-gate edges' error at that code over both legs, its drift over the window, ZC rises per period, cycle
-slips, and LOCK's and RUN's drops.
+"""After a deck that holds the receiver at one phase code from a settled state (the code-step cases), or
+at each code 0-7 in turn (the taps bench): the gate edges' error at that code over both legs, its drift
+over the window, ZC rises per period, cycle slips, and LOCK's and RUN's drops.
 
 Reads run.log (t_per, t_win, t_end, v_dd, code_case: the code the window judges) and taps_edges.txt (ZC,
 GNA, GNB, LOCK, RUN, VDRV, the code register PHR0..PHR3 on a uniform grid) in $SIGNOFF_DIR, or the folder
@@ -12,6 +12,10 @@ given as the first argument, and prints:
   slips            gate edges after the deck's start whose error exceeds T/4: a cycle slip
   zc_edges_min, zc_edges_max   ZC rises per period over the whole run
   lock_drops, run_drops   LOCK's and RUN's falls over the whole run
+The taps bench (taps_edges_c0.txt .. taps_edges_c7.txt, one run a code, each with the same t_win and t_end,
+and t_sim_us in run.log) prints tap_err_ns as the worst over the eight codes (only when every code was
+judged; codes_judged says how many were), tap_err_c<k>_ns for each, err_drift_ns the drift of largest
+magnitude, slips, lock_drops and run_drops summed, zc_edges_min/max over all runs, and cpu_s_per_us.
 """
 import os
 import sys
@@ -26,12 +30,50 @@ import waves  # noqa: E402
 NAMES = ["zc", "gna", "gnb", "lock", "run", "vdrv", "phr0", "phr1", "phr2", "phr3"]
 
 
+CODES = 8
+
+
 def measure(folder):
+    """One code (a case deck: taps_edges.txt and code_case), or the taps bench's eight (taps_edges_c<k>.txt)."""
     folder = Path(folder)
-    p = waves.log_values(folder / "run.log", ["t_per", "t_win", "t_end", "v_dd", "code_case"])
+    if (folder / "taps_edges.txt").is_file():
+        p = waves.log_values(folder / "run.log", ["t_per", "t_win", "t_end", "v_dd", "code_case"])
+        return measure_code(folder / "taps_edges.txt", int(round(p["code_case"])), p)
+    p = waves.log_values(folder / "run.log", ["t_per", "t_win", "t_end", "v_dd", "t_sim_us"])
+    runs = [measure_code(folder / f"taps_edges_c{k}.txt", k, p) for k in range(CODES)]
+    out = {}
+    judged = [run["tap_err_ns"] for run in runs if "tap_err_ns" in run]
+    out["codes_judged"] = len(judged)
+    if len(judged) == CODES:
+        # every code judged: the worst of the 16 targets; otherwise no figure, and the row misses
+        out["tap_err_ns"] = max(judged)
+    for k, run in enumerate(runs):
+        if "tap_err_ns" in run:
+            out[f"tap_err_c{k}_ns"] = run["tap_err_ns"]
+    drifts = [run["err_drift_ns"] for run in runs if "err_drift_ns" in run]
+    if drifts:
+        out["err_drift_ns"] = pll_post.worst_abs(drifts)
+    out["slips"] = sum(run["slips"] for run in runs)
+    out["zc_edges_min"] = min(run["zc_edges_min"] for run in runs)
+    out["zc_edges_max"] = max(run["zc_edges_max"] for run in runs)
+    out["lock_drops"] = sum(run["lock_drops"] for run in runs)
+    out["run_drops"] = sum(run["run_drops"] for run in runs)
+    out["cpu_s_per_us"] = total_analysis_seconds(folder / "run.log") / p["t_sim_us"]
+    return out
+
+
+def total_analysis_seconds(path):
+    import re
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", Path(path).read_text(errors="replace"))
+    if len(found) != CODES:
+        raise waves.MeasureError(f"{path}: {len(found)} 'Total analysis time' lines, not one a code")
+    return sum(float(x) for x in found)
+
+
+def measure_code(path, k, p):
+    """The figures of one run held at code k: its edges file and the deck's times p."""
     per, half, end, start = p["t_per"], p["v_dd"] / 2, p["t_end"], p["t_win"]
-    k = int(round(p["code_case"]))
-    d = waves.read_wrdata(folder / "taps_edges.txt", NAMES)
+    d = waves.read_wrdata(path, NAMES)
     t = d["time"]
     zc = waves.crossings(t, d["zc"], half, "rise")
     if len(zc) < 2:
