@@ -10,6 +10,8 @@
 #                                  (from EN through the hand-off, then 16 periods at the corner's code), then
 #                                  tools/presets.py writes that corner's column of bench/rectifier_presets.spice
 #                                  with the checksum of its sources
+#   make resnap [CORNERS=...]      after make trim: 16 periods from each trimmed column (bench/resnap.sp), then
+#                                  the column remade from that run's last point: a whole state at the operating point
 #   make taps-states [CORNERS=...] the taps bench's states, 8 codes a corner (tools/taps_states.sh)
 #   make states                    the settled code-1 state at ss_cold (bench/snap_code.sp) for the code-0 case
 #   make cases [CORNER=tt]         the receiver's disturbance and bad-input cases (bench/case_*.sp), from the presets
@@ -27,7 +29,7 @@ PDK_ROOT ?= /opt/pdk
 DVERR ?= -0.04,0,0.04
 SCANJOBS ?= 3
 
-.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim taps-states states cases crossings clean
+.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim resnap taps-states states cases crossings clean
 
 rectifier: layout
 	signoff sim $(CONFIG) rectifier --corner tt
@@ -77,6 +79,16 @@ presets: layout
 	    --source "make presets ($$c)" || exit 1; \
 	done
 
+# after make trim: each column snapped again at the operating point (bench/resnap.sp), a whole state there
+resnap: layout
+	for c in $(CORNERS); do \
+	  signoff sim bench/presets.toml resnap --corner $$c --out build/presets/resnap_$$c > build/resnap_$$c.log 2>&1 & \
+	done; wait
+	for c in $(CORNERS); do \
+	  python3 tools/presets.py snap $$(ls -d build/presets/resnap_$$c/spec/resnap/*/ | head -n 1) $$c \
+	    --source "make presets, make trim, then make resnap ($$c)" || exit 1; \
+	done
+
 trim: layout
 	for c in $(CORNERS); do \
 	  signoff sim bench/presets.toml trimscan --corner $$c --at dverr=$(DVERR) -j $(SCANJOBS) \
@@ -100,7 +112,7 @@ taps-states: layout
 states: layout
 	signoff sim bench/presets.toml snapcode --corner ss_cold --out build/presets/code1_ss_cold > build/code1_ss_cold.log 2>&1
 	python3 tools/presets.py snap build/presets/code1_ss_cold/spec/snapcode/ss_cold ss_cold \
-	  --out bench/code1_presets.spice --source "make states (ss_cold, code 1, VREF 1.3 V)"
+	  --out bench/code1_presets.spice --sources base --source "make states (ss_cold, code 1, VREF 1.3 V)"
 
 # Outside CI: the receiver's disturbance and bad-input cases at CORNER (bench/cases.toml), from the presets
 CASES ?= lockloss late early noref enlow tmode ph9

@@ -13,6 +13,8 @@ import waves  # noqa: E402
 T = 1 / 6.78e6
 NODES = ["v(e1)", "v(xrx.vctrl)", "v(m.xrx.x1.msky130_fd_pr__nfet_01v8#body)", "v(coil2)", "v(xrx.verr)",
          "v(xrx.xea.c1t)", "v(xrx.xea.x)", "v(voutb)", "v(vcout)", "v(vout)", "v(vdrv)"]
+# the receiver's status nodes (VDD, RUN, LOCK, the code register), read by tapsnap
+STATUS = ["v(vdd)", "v(xrx.run)", "v(lock)", "v(xrx.phr0)", "v(xrx.phr1)", "v(xrx.phr2)", "v(xrx.phr3)"]
 CURRENTS = ["i(lrx)", "i(lpac1)", "i(vmac1)"]
 
 
@@ -27,13 +29,20 @@ def write_raw(path, time, columns, names, kinds, points=None):
     path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data.tobytes())
 
 
-def _snap(folder, phi_used=30.0, t_end=4.3 * T):
-    """Three points ending at t_end; each node's value is its index + 0.5 at the end, 9 before."""
+def _snap(folder, phi_used=30.0, t_end=4.3 * T, status=None):
+    """Three points ending at t_end; each node's value is its index + 0.5 at the end, 9 before; with status
+    (code register, RUN, LOCK), the status nodes too, at 1.8 V logic."""
     folder.mkdir(exist_ok=True)
     time = np.array([t_end - 2e-9, t_end - 1e-9, t_end])
-    names = NODES + CURRENTS
-    columns = [np.array([9.0, 9.0, i + 0.5]) for i in range(len(names))]
-    write_raw(folder / "snap.raw", time, columns, names, ["voltage"] * len(NODES) + ["current"] * len(CURRENTS))
+    nodes = NODES + (STATUS if status else [])
+    names = nodes + CURRENTS
+    columns = [np.array([9.0, 9.0, i + 0.5]) for i in range(len(NODES))]
+    if status:
+        code, run, lock = status
+        logic = [1.8, 1.8 * run, 1.8 * lock] + [1.8 * ((code >> bit) & 1) for bit in range(4)]
+        columns += [np.full(3, v) for v in logic]
+    columns += [np.array([9.0, 9.0, len(NODES) + i + 0.5]) for i in range(len(CURRENTS))]
+    write_raw(folder / "snap.raw", time, columns, names, ["voltage"] * len(nodes) + ["current"] * len(CURRENTS))
     (folder / "run.log").write_text(f"phi_used            =  {phi_used:.6e}\nt_snap = {t_end:.9e}\n")
 
 
@@ -136,10 +145,16 @@ def test_trim_moves_verr_to_the_zero_either_way(tmp_path):
 def test_committed_presets_are_fresh():
     """bench/rectifier_presets.spice: every corner's column made from the sources as they are (make presets
     remakes them after a change to ip/, the layout script, the fixture or the decks); likewise the settled
-    code-1 state at ss_cold of bench/code1_presets.spice (make states)."""
+    code-1 state at ss_cold of bench/code1_presets.spice (make states), made from EN alone."""
     assert presets.main(["check"]) == 0
     assert presets.main(["check", "--out", str(presets.ROOT / "bench" / "code1_presets.spice"),
-                         "--corners", "ss_cold"]) == 0
+                         "--corners", "ss_cold", "--sources", "base"]) == 0
+
+
+def test_committed_taps_states_are_fresh():
+    """bench/taps_presets.spice: all 32 entries (8 codes at each corner) made from the sources as they are
+    (make taps-states remakes them)."""
+    assert presets.main(["tapscheck"]) == 0
 
 
 def test_scan_step_brackets_the_zero(tmp_path):
@@ -169,19 +184,28 @@ def test_taps_entries_round_trip_and_check(tmp_path):
     _tree(tmp_path)
     out = tmp_path / "taps.spice"
     snap = tmp_path / "run"
-    _snap(snap)
+    _snap(snap, status=(5, True, True))
     (snap / "run.log").write_text((snap / "run.log").read_text() + "code_state = 5\n")
     presets.tapsnap(snap, "ss_hot", 5, out, tmp_path, "first")
     table, made, sums, sources = presets.read_taps(out)
     i = presets.taps_entry("ss_hot", 5)
     assert i == 2 * 8 + 5 and made[i] and sum(made) == 1 and "first" in sources[i]
+    assert "in RUN at code 5 with LOCK" in sources[i]
     assert table["v(xrx.vctrl)"][i] == pytest.approx(1.5) and table["v(xrx.vctrl)"][0] == pytest.approx(1.5)
     # a second entry keeps the first; its values differ (the raw file's last point is shifted by 1)
-    _snap(snap)
+    # a run that lost lock on its way: RUN low and the register back at code 2
+    _snap(snap, status=(2, False, False))
     (snap / "run.log").write_text((snap / "run.log").read_text() + "code_state = 0\n")
     presets.tapsnap(snap, "tt", 0, out, tmp_path, "second")
-    table, made, _, _ = presets.read_taps(out)
+    table, made, _, sources = presets.read_taps(out)
     assert made[0] and made[i] and sum(made) == 2
+    assert "NOT SETTLED: code register 2, RUN low, LOCK low" in sources[0]
+    # a raw file without the status nodes cannot say what was held
+    _snap(snap)
+    (snap / "run.log").write_text((snap / "run.log").read_text() + "code_state = 1\n")
+    with pytest.raises(waves.MeasureError):
+        presets.tapsnap(snap, "tt", 1, out, tmp_path, "third")
+    _snap(snap, status=(2, False, False))
     # the check: only the two entries exist, so a corner's eight are missing
     assert presets.main(["tapscheck", "--taps", str(out), "--root", str(tmp_path), "--corners", "tt"]) == 1
     for k in range(1, 8):

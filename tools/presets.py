@@ -8,7 +8,7 @@ usage: python3 tools/presets.py snap RUN_FOLDER CORNER [--at T] [--source S] [--
        python3 tools/presets.py tapscheck [--taps FILE] [--corners C ...]
 
 snap reads RUN_FOLDER/snap.raw (ngspice's binary raw file of a run that saved every vector around the
-snapshot: bench/snap.sp, bench/snap_code.sp) and RUN_FOLDER/run.log (phi_used, the EMF's phase at t = 0 of
+snapshot: bench/snap.sp, bench/snap_code.sp, bench/resnap.sp) and RUN_FOLDER/run.log (phi_used, the EMF's phase at t = 0 of
 that run, and t_snap). At the snapshot instant t_s (the raw file's last point at or before --at T, or
 else t_snap, or else its last point) it takes:
   phi_emf          the EMF's phase at t_s, so that the next run's t = 0 is that instant
@@ -25,7 +25,8 @@ interpolation).
 scan reads every run.log under SCAN_FOLDER (bench/trim.sp at several dverr, the points of one --at sweep)
 and moves p_verr and p_c1t by the dverr at which C_OUT's mean current, linear between the two neighbouring
 points that bracket zero, is zero; it fails when no pair of points brackets zero.
-check recomputes the checksum of the files the presets are made from (SOURCES) and fails (exit 1) when a
+check recomputes the checksum of the files the presets are made from (SOURCES; BASE_SOURCES with --sources
+base, for a state made from EN alone) and fails (exit 1) when a
 corner's column (of --corners, all four by default) is missing or was made from other files: a stale
 preset.
 tapsnap takes the same whole state from a run of bench/taps_state0.sp or bench/taps_state.sp (the receiver
@@ -55,8 +56,12 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "bench" / "rectifier_presets.spice"
 # what a column is made from: the netlists (ab_zcd through its layout script), the fixture, the receiver's
 # bench wiring and the snapshot decks
-SOURCES = ["ip/*.spice", "layout/ab_zcd.tcl", "bench/fixture.spice", "bench/receiver.spice",
-           "bench/from_en.spice", "bench/snap.sp", "bench/snap_code.sp"]
+BASE_SOURCES = ["ip/*.spice", "layout/ab_zcd.tcl", "bench/fixture.spice", "bench/receiver.spice",
+                "bench/from_en.spice", "bench/snap.sp", "bench/snap_code.sp"]
+# the rectifier's columns are snapped from EN, trimmed, then snapped again at the operating point (resnap.sp,
+# which starts from run_state.spice)
+SOURCES = BASE_SOURCES + ["bench/run_state.spice", "bench/resnap.sp"]
+SOURCE_SETS = {"rectifier": SOURCES, "base": BASE_SOURCES}
 # nodes that bench/run_state.spice presets itself, with the rectifier's perturbations
 PARAM_NODES = {"v(xrx.verr)": "p_verr", "v(xrx.xea.c1t)": "p_c1t", "v(xrx.xea.x)": "p_x",
                "v(voutb)": "p_voutb", "v(vcout)": "p_vcout", "v(vout)": "p_vout", "v(vdrv)": "p_vdrv"}
@@ -65,7 +70,7 @@ TAPS_OUT = ROOT / "bench" / "taps_presets.spice"
 CODES = 8
 # the taps states are made from the rectifier presets (the corner's own code; those columns carry the same
 # SOURCES, and a trim moves VERR and C1's plate together, which taps_state0.sp resets) and from each other
-TAPS_SOURCES = SOURCES + ["bench/taps_state0.sp", "bench/taps_state.sp"]
+TAPS_SOURCES = BASE_SOURCES + ["bench/taps_state0.sp", "bench/taps_state.sp"]
 # bench nodes that touch only voltage sources and inductors (no diagonal element in the matrix, which KLU
 # cannot give an .ic): their voltages follow from the sources and need no preset
 NO_DIAGONAL = {"v(coil2)", "v(e0)", "v(ma1)", "v(ma2)", "v(mvo)", "v(mvd)", "v(mpg)", "v(vrefb)", "v(vddb)", "v(eaacx)"}
@@ -218,13 +223,31 @@ def write_taps(path, table, made, sums, sources):
     os.replace(temp, path)
 
 
+def held(point):
+    """(code register, RUN high, LOCK high) at a snapshot point: whether the receiver was in RUN at its code."""
+    need = ["v(vdd)", "v(xrx.run)", "v(lock)"] + [f"v(xrx.phr{bit})" for bit in range(4)]
+    missing = [n for n in need if n not in point]
+    if missing:
+        raise waves.MeasureError(f"the raw file lacks {', '.join(missing)}")
+    half = point["v(vdd)"] / 2
+    register = sum((point[f"v(xrx.phr{bit})"] > half) << bit for bit in range(4))
+    return register, point["v(xrx.run)"] > half, point["v(lock)"] > half
+
+
 def tapsnap(folder, corner, code, out, root, source):
-    """Entry corner/code of the taps presets from a state run's snap.raw, under a lock on the file."""
+    """Entry corner/code of the taps presets from a state run's snap.raw, under a lock on the file. The
+    entry's comment says what the receiver held at the snapshot (code register, RUN, LOCK): a run that lost
+    lock on its way leaves a state that is not at its code, and the taps bench then judges no error there."""
     values, names, kinds = waves.read_raw(Path(folder) / "snap.raw")
     logged = waves.log_values(Path(folder) / "run.log", ["phi_used", "t_snap", "code_state"])
     if int(round(logged["code_state"])) != code:
         raise waves.MeasureError(f"the run held code {logged['code_state']:g}, not {code}")
     t_s, point, kind_of = snapshot(values, names, kinds, logged["t_snap"])
+    register, run, lock = held(point)
+    status = (f"in RUN at code {code} with LOCK" if (register, run, lock) == (code, True, True) else
+              f"NOT SETTLED: code register {register}, RUN {'high' if run else 'low'}, "
+              f"LOCK {'high' if lock else 'low'}")
+    source = f"{source or folder}; {status}"
     new = whole_state(point, kind_of, t_s, logged["phi_used"])
     with open(str(out) + ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -236,7 +259,7 @@ def tapsnap(folder, corner, code, out, root, source):
         for key, value in new.items():
             table.setdefault(key, [value] * len(made))[i] = value
         made[i], sums[i] = True, checksum(Path(root), TAPS_SOURCES)
-        sources[i] = f"{source or folder} at t = {t_s * 1e6:.4f} us"
+        sources[i] = f"{source} at t = {t_s * 1e6:.4f} us"
         write_taps(out, table, made, sums, sources)
     return t_s, new
 
@@ -289,6 +312,9 @@ def main(argv):
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--source", default="", help="the run's name, for the column's comment")
     parser.add_argument("--corners", nargs="+", choices=CORNERS, default=CORNERS)
+    parser.add_argument("--sources", choices=sorted(SOURCE_SETS), default="rectifier",
+                        help="snap, trim, scan, check: the files a column is made from (base: a state made "
+                        "from EN alone, as bench/code1_presets.spice)")
     parser.add_argument("--root", default=str(ROOT), help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     if args.action == "tapscheck":
@@ -309,7 +335,7 @@ def main(argv):
         print(f"{args.corner}/c{args.code}: t_s = {t_s * 1e6:.4f} us, phi_emf = {new['phi_emf']:.2f} deg")
         return 0
     table, made, sums, sources = read_table(args.out)
-    now = checksum(Path(args.root))
+    now = checksum(Path(args.root), SOURCE_SETS[args.sources])
     if args.action == "check":
         stale = [c for i, c in enumerate(CORNERS) if c in args.corners and (not made[i] or sums[i] != now)]
         if stale:

@@ -363,3 +363,14 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   spaces unevenly (dense at the switching edges); the restarted run's trace is on a uniform grid.
 - Fix: a mean over time (time_mean, the trace interpolated on a uniform grid), with a known-answer test on
   uneven steps; the same pair of runs then differs by 0.83 mA.
+
+## Rectifier presets: a trimmed column is not a whole state
+- Seen: from the trimmed presets, the rectifier deck with a 3-period settle and a 6-period window put the
+  zero of C_OUT's current 1.59 VERR steps below run 1 at tt (and +1.06 at ss_cold), against 0.52 with a
+  4 + 8 period deck from the same presets (schematic, ab_zcd extracted).
+- Cause: the trim moves VERR and C1's plate by up to 330 mV, but the tank, the PLL and the bridge in that
+  column are still the floor duty's, so each run starts with the tank's current re-settling to the new duty,
+  and a shorter settle reads more of that transient.
+- Fix: make resnap: 16 periods from each trimmed column (bench/resnap.sp), then the column remade from that
+  run's last point, so that run 1 starts at the operating point; the rectifier's columns now carry the
+  checksum of run_state.spice and resnap.sp as well.
