@@ -374,3 +374,15 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
 - Fix: make resnap: 16 periods from each trimmed column (bench/resnap.sp), then the column remade from that
   run's last point, so that run 1 starts at the operating point; the rectifier's columns now carry the
   checksum of run_state.spice and resnap.sp as well.
+
+## Taps states: LOCK lost on the step from code 2 to code 1 at the floor duty
+- Seen: make taps-states (schematic, ab_zcd extracted, VREF 1.3 V so that D sits at 0.5): from the settled
+  code-2 state, PH at 1 lost LOCK and cleared RUN within the 24-period run at tt, ss_hot and ff_cold, so
+  their code-1 entries are ACQUIRE states at code 2, and the code-0 entries (made from those) are states in
+  the middle of the hand-off at code 2. At ss_cold (code 2 its own) codes 1 and 0 held, as did codes 3-7 at
+  every corner. The entries say so (NOT SETTLED in bench/taps_presets.spice), and the taps bench judges no
+  error at those codes.
+- Cause: not studied yet. At code 1 and D = 0.5 the bridge fundamental leads the current (theta = 22.5 deg -
+  45 deg), so the power and the current's shape change most on this step; the comparator's window is
+  101 ns there, so the early-edge cliff of DR19 is not the obvious cause.
+- Fix: none yet; tap_error stays pending with it.
