@@ -37,8 +37,13 @@ vea_ac eaout eaacx dc 0 ac 1
 bea_srv eaacx 0 v = 4.2 - (v(ealp)-0.9)
 rea_lp eaerr ealp 1g
 cea_lp ealp 0 1m
-iea_ib vddb eaib dc 10u
-xea_ac eaout vrefb vddb eaib vddb 0 eaerr ab_ea
+* its own supply and reference, so that run 4 can switch the receiver's VDD and EN off: the AC run's operating
+* point is then the EA's and the bias mirror's alone (the whole receiver's, with its ring oscillator, failed
+* gmin and source stepping and ran on in ngspice's transient op for more than 20 minutes)
+vea_dd eadd 0 dc {vdd}
+vea_rf earef 0 dc 1.2
+iea_ib eadd eaib dc 10u
+xea_ac eaout earef eadd eaib eadd 0 eaerr ab_ea
 cea_l eaerr 0 30f
 
 .csparam tw1={tw1}
@@ -153,7 +158,9 @@ foreach k 1 2 3
 end
 let t_sim_us = 1e6*t_sim
 echo t_sim_us = $&t_sim_us
-* --- run 4: the EA's AC response with its divider
+* --- run 4: the EA's AC response with its divider, with the receiver's VDD and EN at 0 V
+alter @vvdd[dc] = 0
+alter @ven[dc] = 0
 ac dec 20 100 10meg
 wrdata ea_ac.txt vr(eaerr) vi(eaerr)
 quit

@@ -386,3 +386,13 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   45 deg), so the power and the current's shape change most on this step; the comparator's window is
   101 ns there, so the early-edge cliff of DR19 is not the obvious cause.
 - Fix: none yet; tap_error stays pending with it.
+
+## Rectifier deck: the AC run's operating point
+- Seen: run 4 of the rectifier deck (the EA's AC response) at tt from the re-trimmed presets ran on in
+  ngspice's transient op for more than 20 minutes after gmin and source stepping failed; a copy of the deck
+  with every .ic removed did the same, so the presets were not the cause. Earlier runs of the same netlist
+  had found the operating point.
+- Cause: the AC run solves the operating point of the whole receiver, ring oscillator and latches included,
+  though only the second ab_ea is wanted; whether Newton finds it is a matter of luck.
+- Fix: the AC EA has its own supply and reference, and run 4 sets the receiver's VDD and EN to 0 V first; the
+  response is the same within 0.08 % (tt), and the operating point is found at once.
