@@ -22,8 +22,10 @@ microseconds. Held for the plan. Fixed in ``bench/rectifier.sp`` and ``tools/rec
 runs at the VERR preset and 20 mV above it with the same settle and window, the post interpolates to the zero
 of C_OUT's mean current and prints ``vout_v`` there only when that zero lies within two steps of the preset,
 VERR there is inside the EA's range and the duty is off its floor (0.5) and ceiling (1); otherwise it prints
--1, a miss, and ``vout_valid = 0`` (DR18). Tested by ``tests/test_posts.py``; the deck's first receiver runs
-on this head are in ``docs/outside_ci.md``.
+-1, a miss, and ``vout_valid = 0`` (DR18). Tested by ``tests/test_posts.py``. Status: run at the four
+corners from whole states at each corner's operating point (``make presets``, ``make trim``, ``make resnap``);
+the first resnapped run at tt put the zero 2.13 steps from its preset and printed -1, as intended, until the
+preset was trimmed again (``docs/outside_ci.md``); CI's figures are in the README.
 
 3. Production test sees the previous code's LOCK
 -----------------------------------------------
@@ -37,9 +39,11 @@ lock count starts there; the logic bench gets a dead-tap case.
 OVP sets VOUT over much of the load range, with 24 mV of room to the 2% limit. Held for the plan. ab_ovp's
 budget is now +/-20 mV on VOUT at 3 sigma, divider included. ``bench/blocks/ovp.sp`` (8 mismatch samples at
 tt) gives sigma 6.4 mV on the rising trip, so mismatch alone is about 19 mV at 3 sigma and the systematic
-shift over corners (down to -4.6 mV at ff_cold) takes it past 20 mV. Status: still open, listed
-(``ovp-accuracy``): more resistor area and a larger input pair, then a 40-sample run; the model then gets
-both trip extremes.
+shift over corners (down to -4.6 mV at ff_cold) takes it past 20 mV. Status: fixed in ab_ovp (a divider of
+71 equal poly units with the hysteresis in the divider, a larger input pair): the project's rows
+ovp_trip_error_up/_dn (10 fixed-seed samples at tt, mean +/- 3 sigma -5.7 to +8.1 mV rising and -6.1 to
++7.9 mV falling) and ovp_trip_corner_up/_dn (every corner, within 2.0 mV) are met in CI (schematic); the
+model is not built yet, so it does not yet take both trip extremes.
 
 5. PH went straight to the tap mux
 ----------------------------------
@@ -47,7 +51,8 @@ Held for the plan. Fixed: ab_timing's code register (PHR0..PHR3, driving ab_tapm
 rising edge, where the power codes' feedback taps (P9..P15) are all high, so bit skew cannot pass a code
 whose tap is moving; in RUN the hand-off sequencer steps it one tap toward PH every 8 periods
 (``bench/blocks/timing.sp`` at tt: 2, 3, 4, 5 at 8-period steps with PH = 5, the gear released 8 periods
-after the last step). The pll bench steps the code down to 0 and up to 7 through the sequencer. Still
+after the last step). The taps bench starts each code 0-7 from a state reached through the sequencer,
+one code at a time (``make taps-states``). Still
 open, listed (``ph-stepping``): a PH change on the register's clock edge runs in ``bench/blocks/timing.sp`` at
-the four corners (one-tap steps only); in the receiver, the case of PH set to 9 in RUN (``make cases``) is
-built and not run yet.
+the four corners (one-tap steps only); in the receiver, the case of PH set to 9 in RUN (``make cases``) was
+stopped by its 60-minute limit on a loaded machine, with no figure.

@@ -46,28 +46,28 @@ What is not built or not met is listed in `signoff/pending`.
 
 ## Results
 
-Figures from the schematic view (transistors with estimated wire loads, no mismatch unless said). The
-receiver rows (output, efficiency, control current, loop stability, lock, tap error) are from CI's run of
-the corners release, the head before this one's DR17-DR22 repairs (`signoff run signoff/alert_bridge.toml`
-on a clean clone, schematic with ab_zcd extracted), except where a cell says "this head"; those rows have
-not been run on this head's circuit. The ZCD rows are this head's (extracted layout, `signoff sim
-signoff/alert_bridge.toml zcd --corner CORNER`, 40 samples at each corner). Rows not met are in
-`signoff/pending` with their reasons.
+Figures from CI's run of this head (`signoff run signoff/alert_bridge.toml` on a clean clone), schematic
+view with ab_zcd's extracted layout (transistors with estimated wire loads elsewhere, no mismatch unless
+said). The receiver rows start from whole states at each corner's operating point (bench/rectifier_presets.spice)
+or at each code (bench/taps_presets.spice). Rows not met are in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (100 mA held: C_OUT -0.67 mA, D 0.75) | -1: 100 mA but C_OUT -2.5 mA, not held (4.197 V held at -0.78 mA with ab_zcd's schematic and the kit-cell ab_timing) | 4.198 V (held: C_OUT -0.15 mA, D 0.59) | -1: no presets from a locked run (C_OUT -112 mA) | output_typ met; output pending |
-| efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.3 % | 92.0 % | 76.6 % | -1 (see output) | efficiency_typ met (and the 85 % stretch); efficiency pending |
-| control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.500 mA | 0.392 mA | 0.497 mA | 0.499 mA | met |
-| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 42.4 deg at 93 kHz | 39.7 deg at 97 kHz | 40.5 deg at 63 kHz | 66.4 deg at 33 kHz (from a state that delivers no power: not a figure of the product) | pending |
-| lock time (lock_us, pll) | <= 10 us | this head: 6.86 us (static error -0.27 ns, window error 0.49 ns, no drops; pll deck at tt) | this head: the snapshot run at 8.54 us was not locked yet; corners release: no figure | this head: the snapshot run locked and handed off to code 4 by 10.90 us (pll deck not run); corners release: no figure | this head: the pll deck ran past its 40-minute limit; corners release: no lock | met at tt; pending |
-| tap error (tap_err_ns, pll) | <= 2 ns | codes 1-5 within 1.96 ns, code 6 3.5 ns, code 7 up to 9.0 ns (two LOCK drops in the sweep) | cycles slipped at codes 0-1 (LOCK dropped at 11.5 us) | cycles slipped at codes 0-1 (LOCK dropped at 14.5 us) | not locked | pending |
-| ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.28 ns | 3.55 ns | 3.90 ns | 2.81 ns | this head: met (extracted layout); signoff run signoff/ab_zcd.toml: 3.27 / 3.56 / 3.93 / 2.81 ns |
-| ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 258 uA | 223 uA | this head: met (extracted layout) |
-| ZCD offset (offset_mv, zcd, 40 samples) | +/-15 mV at 3 sigma | -9.7 to +13.7 mV (sigma 3.89 mV) | -8.1 to +15.3 mV | -8.7 to +15.2 mV | -10.4 to +12.9 mV | this head: met at tt, where the row runs its samples (extracted layout); over at ss_cold and ss_hot when sampled there (listed, zcd-offset-trim) |
-| OVP trip error (bench mm_ovp, deck bench/blocks/ovp.sp; the project's rows ovp_trip_error_up/_dn, ovp_trip_corner_up/_dn) | +/-20 mV on VOUT | mean +/- 3 sigma -5.7 to +8.1 mV up, -6.1 to +7.9 mV down (10 samples); nominal +1.1 / +0.8 mV | +0.5 / +0.1 mV | +0.9 / +0.7 mV | +2.0 / +1.7 mV | met (schematic) |
+| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (D 0.744) | 4.196 V (D 0.575) | 4.197 V (D 0.578) | 4.197 V (D 0.636) | met |
+| efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.3 % | 92.1 % | 76.5 % | 80.1 % | met (the 85 % stretch too, at tt) |
+| control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.473 mA | 0.366 mA | 0.469 mA | 0.474 mA | met |
+| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 55.2 deg at 10.5 kHz | 37.6 deg at 3.4 kHz | 61.2 deg at 12.0 kHz | 48.5 deg at 11.4 kHz | pending (ss_cold) |
+| lock time (lock_us, pll) | <= 10 us | 6.86 us (static error -0.27 ns, window error 0.49 ns, no drops) | no LOCK by the deck's end at 7.06 us (LOCK comes at 7.3 us in the snapshot run) | not locked by the deck's end at 8.54 us (the hand-off to code 4 not finished: window error 6.9 ns) | not locked by the deck's end at 9.42 us: one LOCK and one RUN drop, window error 5.2 ns | pending |
+| tap error (tap_err_ns, taps) | <= 2 ns | codes 2-7: 0.74 / 0.17 / 2.04 / 2.01 / 1.60 / 1.32 ns; codes 0-1 not judged (their states lost LOCK) | 3.91 ns (codes 0-7: 1.62 / 1.62 / 3.82 / 2.56 / 2.52 / 2.76 / 2.90 / 3.91 ns) | codes 2-7: 1.97 / 1.55 / 1.44 / 2.16 / 2.91 / 3.47 ns; codes 0-1 not judged | codes 2-7: 0.29 / 0.26 / 0.21 / 1.41 / 3.24 / 1.79 ns; codes 0-1 not judged | pending |
+| ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.28 ns | 3.55 ns | 3.90 ns | 2.81 ns | met (extracted layout); signoff run signoff/ab_zcd.toml: 3.27 / 3.56 / 3.93 / 2.81 ns |
+| ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 258 uA | 223 uA | met (extracted layout) |
+| ZCD offset (offset_mv, zcd, 40 samples) | +/-15 mV at 3 sigma | -9.7 to +13.7 mV (sigma 3.89 mV) | -8.1 to +15.3 mV | -8.7 to +15.2 mV | -10.4 to +12.9 mV | met at tt, where the row runs its samples (extracted layout); the other corners from `signoff sim ... zcd --corner CORNER` with 40 samples: over at ss_cold and ss_hot (listed, zcd-offset-trim) |
+| OVP trip error (bench mm_ovp, deck bench/blocks/ovp.sp; the project's rows ovp_trip_error_up/_dn, ovp_trip_corner_up/_dn) | +/-20 mV on VOUT | mean +/- 3 sigma -5.7 to +8.1 mV up, -6.1 to +7.9 mV down (10 samples); nominal +1.1 / +0.8 mV | +0.5 / +0.1 mV | +0.9 / +0.7 mV | +2.0 / +1.7 mV | met |
 | VCO tap spacing under mismatch (mm_vco; vco_tap_spacing_mm) | <= 0.4 ns, every sample | 0.67 to 1.37 ns (10 samples; 0.13 ns without mismatch) | | | | pending |
-| driver replica tracking under mismatch (mm_drvrep; replica_tracking_mm) | +/-0.8 ns, every sample | +0.010 to +0.067 ns (10 samples) | | | | met (schematic) |
+| driver replica tracking under mismatch (mm_drvrep; replica_tracking_mm) | +/-0.8 ns, every sample | +0.010 to +0.067 ns (10 samples) | | | | met |
+| EA's OTA alone (ea_ac; ea_gain, ea_phase_margin, and at the floor duty's VERR) | >= 60 dB, >= 60 deg | 74.4 dB, 78.8 deg; 72.2 dB, 78.1 deg | 73.9 dB, 87.0 deg; 72.5 dB, 86.3 deg | 73.0 dB, 81.0 deg; 70.3 dB, 80.4 deg | 75.2 dB, 76.6 deg; 73.3 dB, 76.0 deg | met |
+| charge pump's OTA (pfdcp; cp_ota_margin_acquire/_run, cp_ota_startup) | >= 45 deg, <= 1000 ns | 77.4 / 76.8 deg, 145 ns | 79.7 / 78.0 deg, 186 ns | 78.2 / 78.3 deg, 168 ns | 77.1 / 75.3 deg, 129 ns | met |
+| ab_bias start-up and outputs (bias; bias_startup, bias_current_low/_high) | <= 1200 ns; 9-11 uA | 840 ns; 9.78-9.80 uA | 947 ns; 9.35-9.41 uA | 893 ns; 9.68-9.70 uA | 794 ns; 9.85-9.88 uA | met |
 | regulation, model agreement | model | not built | | | | pending |
 | logic bench, reset, flow | logic | not built | | | | pending |
 
@@ -75,17 +75,17 @@ Other figures (schematic):
 
 | figure | value | run |
 |---|---|---|
-| loss split at tt (mW) | in 483, out 417; gate 22.5, pins 7.5, control 0.91, switches and rest 35.5 | rectifier, tt, schematic with ab_zcd extracted |
-| coil current, bridge lag at tt | 0.45 A peak, bridge fundamental 64.9 deg behind the current, D = 0.75, code 3 | rectifier, tt, ab_zcd extracted |
-| modulator gain, output conductance at tt | dI/dVERR -1.78 A/V, dI/dVOUT -0.82 A/V (runs 2 and 3 of the rectifier deck) | rectifier, tt |
-| hand-off at tt | LOCK and RUN 3.50 us after EN, code 2 -> 3 at 4.59 us, gear down 5.78 us, gate-edge error 1.3 ns falling to 0.5-0.7 ns; with the 0.27 uA pump the crossing stepped -3.5 ns at RUN's entry and the error drifted to 2.1 ns | the pll deck to tsweep at tt (make presets), 1 uA and 0.27 uA RUN pumps |
+| loss split at tt (mW) | in 493, out 428; gate 22.4, pins 7.4, control 0.86, switches and rest 35.0 (run 1) | CI's rectifier run at tt, schematic with ab_zcd extracted |
+| coil current, bridge lag at tt | 0.44 A peak, bridge fundamental 63.2 deg behind the current, D = 0.744, code 3 | CI's rectifier run at tt |
+| modulator gain, output conductance | dI/dVERR -0.41 / -0.08 / -0.52 / -0.42 A/V and dI/dVOUT -0.06 / -0.05 / -0.04 / +0.005 A/V at tt / ss_cold / ss_hot / ff_cold (runs 1-3 of the rectifier deck); the plan by hand assumed -0.5 to -1.5 A/V, so the regulation loop crosses at 3-12 kHz, under its 12-30 kHz | CI's rectifier runs |
+| hand-off at tt | pull-in 0.44 us, LOCK and the hand-off to code 3, every gate edge within 2 ns from 6.86 us; the crossing stepped -3.73 ns at RUN's entry | CI's pll run at tt |
 | comparator blanking (this head) | a gate 0.5-3 ns early at code 0 (cases g05-g3): one ZC rise each, 0.9-2.4 ns after SW's crossing, at every corner; no edge with V_DS positive at GNA's fall (a); one rise in b, b2 and f (the current still negative at GNA's fall, listed); the latch closes 6.3-7.5 ns after GNA's 2.1 V point | bench/blocks/zcd_blank.sp, extracted |
 | lock detector | lock after 8.8 / 12.0 / 12.2 / 6.0 cycles at zero error; near window 3.5 ns, 17 ns once locked; NOREF 519-665 ns | bench/blocks/lockdet.sp |
 | charge pump (this head, before the latch capacitors) | RUN 1.14-1.27 uA, ACQUIRE 11.9-12.8 uA over the corners; static error from the pump alone -0.04 to +0.15 ns (RUN), +0.03 to +0.08 ns (ACQUIRE) at 0.8 V; a missed REF edge pumps 31.3-39.9 ns; idle-node OTA 75-80 deg, settled 129-186 ns after VDD's ramp | bench/blocks/pfdcp.sp, four corners |
 | PLL alone (this head, before the latch capacitors) | lock from EN 3.90 us (tt), 3.00 us (ff_cold), static error -0.26 / +0.19 ns | bench/blocks/pll_core.sp, GEAR high |
 | error amplifier (this head) | OTA 73.0-75.2 dB, 5.3-9.3 MHz, 77-87 deg; VERR at rest 0.441-0.447 V after RUN, no overshoot for VOUT +20 mV | bench/blocks/ea_ac.sp, bench/blocks/ea.sp, four corners |
 | ab_timing (this head) | GEAR falls with RUN (within 0.03 ns); LOCK low 3 periods: RUN holds; 14 periods: RUN clears 6.81 periods after LOCK's fall, back with the code at 2 when LOCK returns | bench/blocks/timing.sp, four corners |
-| simulation cost (DR9, DR15) | 177-214 CPU-seconds per simulated us with ab_timing at 492 transistors (818 as kit cells), eight runs at once; 265-275 before; CI 4825 s wall on 8 cores, about 403 CPU-minutes of ngspice analysis | CI's run of this release |
+| simulation cost (DR9, DR15) | 167-272 CPU-seconds per simulated us, eight runs at once; CI on eight cores: 2403 s wall, 297.4 CPU-minutes (budget 200) | CI's run of this head on a clean clone |
 
 ## Signal interface (ab_rx)
 

@@ -395,4 +395,22 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
 - Cause: the AC run solves the operating point of the whole receiver, ring oscillator and latches included,
   though only the second ab_ea is wanted; whether Newton finds it is a matter of luck.
 - Fix: the AC EA has its own supply and reference, and run 4 sets the receiver's VDD and EN to 0 V first; the
-  response is the same within 0.08 % (tt), and the operating point is found at once.
+  response is the same within 0.08 % (tt), and the operating point is found at once. The AC EA no longer
+  draws from the receiver's VDD source, so the control current and P_VDD lose its share (0.52 to 0.47 mA
+  at tt between the last two tt runs).
+
+## Tap error from settled states, first measurement
+- Seen: CI's taps run (codes from their own states, 2 periods of settling, a 3-period window; schematic,
+  ab_zcd extracted): ss_cold 3.91 ns worst (code 7), tt within 2.04 ns at codes 2-7, ss_hot up to 3.47 ns
+  and ff_cold up to 3.24 ns at codes 6-7, against 2 ns; codes 0-1 at tt, ss_hot and ff_cold not judged (their
+  states lost LOCK, above).
+- Cause: not studied yet; the largest errors sit at the highest codes, where the current at the gate edge is
+  smallest, and at ss_cold, whose state runs were the longest chain.
+- Fix: none yet (the row stays pending with these figures).
+
+## PLL deck: no lock by the deck's end at ss_cold, ss_hot and ff_cold
+- Seen: CI's pll run: tt locks at 6.86 us; ss_cold shows no LOCK by 7.06 us, ss_hot has not finished its
+  hand-off to code 4 by 8.54 us (window error 6.9 ns), ff_cold drops LOCK and RUN once and ends with 5.2 ns.
+- Cause: the deck's end follows the plan's lock budget (LOCK by 5 us), but LOCK comes at 6.5-7.3 us on this
+  head, so the hand-off and its window fall after the deck's end; ff_cold's drop is not studied yet.
+- Fix: none yet (lock_time pending); a faster acquisition or a deck that ends after the hand-off.
