@@ -10,7 +10,7 @@ result is recorded here with the run that made it, or the plain statement that i
 | `make startup` (`bench/startup.sp`) | start-up from an empty C_OUT at tt | not run: it needs the undervoltage lockout (later work), and charging 22 uF to 4.2 V takes about 1 ms, far beyond a transistor run; the deck covers the first 20 us only |
 | `make presets`, `make trim`, `make resnap` (`bench/presets.toml`: snap `bench/snap.sp`, trimscan `bench/trim.sp`, resnap `bench/resnap.sp`) | the rectifier bench's whole-state presets: from EN through the hand-off to the corner's code and 16 periods there (ss_cold's snapshot at 10.62 us, as it locks at 7.3 us); VERR's preset moved to the zero of C_OUT's current (make trim, below); 16 periods from the trimmed column, whose last point becomes the column (DR21) | run on this head (schematic, ab_zcd extracted, the static PFD with its latch capacitors): every snapshot run from EN in RUN at the corner's code with LOCK (tt code 3 at 9.72 us, ss_cold code 2 at 10.62 us, ss_hot and ff_cold code 4 at 10.90 us); their duty was at its floor (the EA had not left its RUN-entry preset), hence the trim; the resnapped columns (VERR 0.766 / 0.391 / 0.486 / 0.778 V) carry the checksum 467d86e127cf9404. An earlier round before the PFD's latch capacitors locked only at ss_cold and ss_hot (docs/failures.md) |
 | `make states` (bench snapcode: `bench/snap_code.sp`) | the settled code-1 state at ss_cold with VREF at 1.3 V (the duty at its floor) for the code-0 case | run once before the PFD change: LOCK and RUN, code 1 at 10.90 us, VERR at 0 V (the floor); stale after the PFD change, not committed |
-| `make cases` (`bench/cases.toml`, `bench/case_*.sp`) | from the presets: the EMF's phase stepped 90 deg (lockloss, DR22), the bridge pushed about 20 ns late and 10 ns early (late, early, DR12), REF missing (noref), EN low for 2 us (enlow), TMODE high without TCLK (tmode), PH 9 in RUN (ph9), and at ss_cold from make states the code-1 to code-0 step (code0, DR19) | at tt, schematic with ab_zcd extracted. From the untrimmed presets (the floor duty): noref (the EMF removed at 0.3 us): LOCK fell after 452 ns, RUN cleared 1352 ns after the step (6.1 periods after LOCK, before NOREF), 8 periods of power returned before it, then ACQUIRE at code 2. tmode: RUN cleared 1.5 ns after TMODE, LOCK fell after 404 ns, no power returned. early (EMF +24.4 deg, the bridge about 10 ns early): no LOCK or RUN drop (DR12: recovered). late (-48.8 deg, about 20 ns late): LOCK fell after 338 ns, RUN cleared 6.86 periods later with no power returned, then ACQUIRE at code 2, not regained within the 3 us run (DR12 asks for recovery with no RUN drop: missed). From the trimmed presets: lockloss (+90 deg at 0.3 us): LOCK fell after 489 ns, RUN cleared 6.70 periods later, power returned in 9 periods (DR22: at most 10), RUN regained through the hand-off 3.64 us after the step, code 3 at the end; VOUT 4.159-4.202 V, coil current up to 1.01 A. enlow: RUN fell 1.4 ns after EN, no power returned, RUN regained 4.58 us after the step (2.28 us after EN's return), code 3 at the end; VOUT down to 4.174 V. ph9: stopped by its 60-minute limit with 13 runs on eight cores (no figure). code0: not run on this head |
+| `make cases` (`bench/cases.toml`, `bench/case_*.sp`) | from the presets: the EMF's phase stepped 90 deg (lockloss, DR22), the bridge pushed about 20 ns late and 10 ns early (late, early, DR12), REF missing (noref), EN low for 2 us (enlow), TMODE high without TCLK (tmode), PH 9 in RUN (ph9), and at ss_cold from make states the code-1 to code-0 step (code0, DR19) | at tt, schematic with ab_zcd extracted. From the untrimmed presets (the floor duty): noref (the EMF removed at 0.3 us): LOCK fell after 452 ns, RUN cleared 1352 ns after the step (6.1 periods after LOCK, before NOREF), 8 periods of power returned before it, then ACQUIRE at code 2. tmode: RUN cleared 1.5 ns after TMODE, LOCK fell after 404 ns, no power returned. early (EMF +24.4 deg, the bridge about 10 ns early): no LOCK or RUN drop (DR12: recovered). late (-48.8 deg, about 20 ns late): LOCK fell after 338 ns, RUN cleared 6.86 periods later with no power returned, then ACQUIRE at code 2, not regained within the 3 us run (DR12 asks for recovery with no RUN drop: missed). From the trimmed presets: lockloss (+90 deg at 0.3 us): LOCK fell after 489 ns, RUN cleared 6.70 periods later, power returned in 9 periods (DR22: at most 10), RUN regained through the hand-off 3.64 us after the step, code 3 at the end; VOUT 4.159-4.202 V, coil current up to 1.01 A. enlow: RUN fell 1.4 ns after EN, no power returned, RUN regained 4.58 us after the step (2.28 us after EN's return), code 3 at the end; VOUT down to 4.174 V. ph9: stopped by its 60-minute limit with 13 runs on eight cores (no figure). code0 at ss_cold (from make states' code-1 state, PH to 0 at 0.2 us, the last 8 periods judged): no cycle slip, one ZC rise a period, no LOCK or RUN drop, gate-edge error 1.90 ns worst in the window, drift -0.07 ns (DR19: met) |
 | whole-state restart check (`tools/restart_check.py`) | a run started with uic from a snapshot against the snapshot run's own continuation | this head's presets (before the trim): the snapshot runs of make presets at tt and ss_hot against run 1 of the rectifier deck started from their untrimmed columns (`signoff sim bench/presets.toml trim`), each period's VOUT-pin current a mean over time: tt FB - REF within 0.14 ns and the current within 0.83 mA from the second period (0.13 ns and 0.9 mA in the first); ss_hot 0.05 ns and 0.41 mA. DR21's criterion (0.2 ns and 2 mA) is met at both; ss_cold and ff_cold not checked (ss_cold's column was remade, ff_cold's rectifier run 1 from the untrimmed column was not kept). An earlier version of the check took a plain mean of the raw file's uneven samples and gave 19.7 mA at tt (docs/failures.md) |
 | the circuit fault (`tests/faults/ovp_pair_gate_tap.patch`) | signoff's faults check on a configuration holding only the mm_ovp and ea_ac benches (a throwaway copy of the configuration in build/, not committed) | caught: `faults 1 of 1 items passed`; in a whole run the faults check reused the main run's clean results (no second clean run) |
 | `make trim` (bench trimscan: `bench/trim.sp`, `tools/presets.py scan`) | one run a point of VERR's preset moved by dverr (5 periods to settle, an 8-period window), then VERR and C1's plate moved to the zero of C_OUT's mean current between the two points that bracket it | run on this head's presets (schematic, ab_zcd extracted): tt +80 / +160 / +240 mV gave C_OUT +47.7 / +38.1 / +21.3 mA (duty 0.510 / 0.571 / 0.631), +300 / +340 / +380 mV gave +8.4 / -2.9 / -15.6 mA (duty 0.680 / 0.712 / 0.741): moved +329.8 mV. ss_hot +60 / +90 mV: +0.21 / -14.3 mA (duty 0.562 / 0.589): moved +60.4 mV. ff_cold +40 / +140 mV: +51.5 / +39.3 mA (duty 0.498 / 0.515), +300 / +400 / +500 mV: +1.3 / -26.6 / -57.8 mA (duty 0.621 / 0.690 / 0.760): moved +304.6 mV. About 290 CPU-seconds per simulated us with eight runs on eight cores |
