@@ -30,7 +30,6 @@ grid, and the current out of the chip's VOUT pin), and prints:
 """
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -211,11 +210,7 @@ def measure(folder):
 
 def total_analysis_seconds(path):
     """The sum of ngspice's 'Total analysis time' lines (one after each run of the deck)."""
-    text = Path(path).read_text(errors="replace") if Path(path).is_file() else ""
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-    if not found:
-        raise waves.MeasureError(f"{path}: no 'Total analysis time' line")
-    return sum(float(x) for x in found)
+    return sum(waves.analysis_times(path))
 
 
 if __name__ == "__main__":

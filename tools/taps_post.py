@@ -63,11 +63,11 @@ def measure(folder):
 
 
 def total_analysis_seconds(path):
-    import re
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", Path(path).read_text(errors="replace"))
+    """The eight runs' analysis time: one 'Total analysis time' line a code, or the run log is not whole."""
+    found = waves.analysis_times(path)
     if len(found) != CODES:
         raise waves.MeasureError(f"{path}: {len(found)} 'Total analysis time' lines, not one a code")
-    return sum(float(x) for x in found)
+    return sum(found)
 
 
 def measure_code(path, k, p):

@@ -124,6 +124,16 @@ def analysis_seconds(path):
     return float(match[1])
 
 
+def analysis_times(path):
+    """Every 'Total analysis time' (rusage) of a run log, in seconds: one after each run of a deck that runs
+    several times."""
+    text = Path(path).read_text(errors="replace") if Path(path).is_file() else ""
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise MeasureError(f"{path}: no 'Total analysis time' line")
+    return [float(x) for x in found]
+
+
 def crossings(time, value, level, direction):
     """Times at which value crosses level, rising (direction 'rise') or falling ('fall'), by linear
     interpolation between samples."""
