@@ -15,7 +15,7 @@ segment() {   # bench code
     > "$out/c$code.log" 2>&1 || { echo "taps-states: $corner code $code: the run failed ($out/c$code.log)"; return 1; }
   local run
   run=$(ls -d "$out/c$code/spec/$bench"/*/ | head -n 1)
-  python3 tools/presets.py tapsnap "$run" "$corner" "$code" --source "make taps-states ($corner, code $code)"
+  flock "$out/../.lock" python3 tools/presets.py tapsnap "$run" "$corner" "$code" --source "make taps-states ($corner, code $code)"
 }
 
 chain() {     # first last step

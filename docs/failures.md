@@ -414,3 +414,54 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
 - Cause: the deck's end follows the plan's lock budget (LOCK by 5 us), but LOCK comes at 6.5-7.3 us on this
   head, so the hand-off and its window fall after the deck's end; ff_cold's drop is not studied yet.
 - Fix: none yet (lock_time pending); a faster acquisition or a deck that ends after the hand-off.
+
+## Regulation loop at ss_cold: the crossover under the EA's zero (loop_stability)
+- Seen: CI's rectifier run at ss_cold (schematic, ab_zcd extracted): 37.6 deg at 3.4 kHz against 45. The
+  modulator gain there is -0.08 A/V (D 0.575, near the floor), five times under the other corners' -0.41 to
+  -0.52 A/V, so the loop crossed below the EA's zero (7.7 kHz at tt, 6.5 kHz at ss_cold), where the EA's
+  integrator and C_OUT together lag by nearly 150 deg.
+- Attempt 1: R2 twice as long (10 units of 98 kOhm) and C2 halved (1.35 pF): mid-band gain 21 instead of 11,
+  the zero at 3.9 kHz instead of 7.7 kHz, the pole unchanged. By hand first, with each corner's measured gain
+  and output conductance and CI's EA response scaled by the network's ratio: 57.5-73.3 deg at 3.9-21 kHz.
+  Then the rectifier bench at each corner on a copy with the change (schematic, ab_zcd extracted, from the
+  presets of the network before): tt 71.5 deg at 16.9 kHz, ss_cold 61.8 deg at 5.0 kHz, ss_hot 68.5 deg at
+  22.6 kHz, ff_cold 69.5 deg at 17.4 kHz; output and efficiency as before (tt 4.197 V, 86.3 %). Met at every
+  corner.
+- Fix: attempt 1 in ip/ab_ea.spice. The operating point is the same (R2 carries no DC), so the presets were
+  settled again from themselves with the new network (make resnap; make taps-resettle), and the code-1 state
+  remade from EN (make states).
+- Not met by this: DR17's 12-30 kHz at ss_cold (5.0 kHz), which would need four times the gain there and
+  would put the other corners above 30 kHz.
+
+## Tap error: the RUN loop's slow mode in the states (tap_error)
+- Seen: CI's taps run (above, "Tap error from settled states"). A copy of the taps deck at ss_cold that also
+  saved REF, FB, the tap and the gate path's nodes (2 + 3 periods from each state, schematic, ab_zcd
+  extracted) shows the gate edge's error equal to FB - REF plus REF's 0.5 ns mux delay at every code: the
+  replica and the taps hold their timing, and the loop itself sits 2.1 to 3.6 ns off.
+- Attempt 1: the same copy at ss_cold, codes 2 and 7, run 40 periods before the window: code 2 went from
+  3.92 to 1.66 ns and code 7 from 3.72 to 1.64 ns over 6.2 us, both decaying with about 7 us and scattered
+  +/-0.4 ns from period to period. Cause: the RUN loop's slow mode (its zero R C1, 43 kOhm x 109 pF = 4.7 us
+  at tt, more at ss_cold). A one-tap step is a 9.2 ns phase step at the PFD; with the crossover about four
+  times the zero, about a fifth of it decays with R C1, and the chains of make taps-states (24 periods a step,
+  one step after another) leave 2-4 ns of it. The states are not settled; the loop is not off.
+- Attempt 2: every entry settled 24 periods more from itself at its own code (make taps-resettle, which also
+  carries the EA's new network into the states).
+
+## PLL: lock time, the recorded attempts (lock_time)
+- Seen: CI's pll run before these attempts (above, "PLL deck: no lock by the deck's end").
+- Attempt 1, a faster acquisition: the ACQUIRE pump doubled (gear sources and switches at twice the width,
+  about 24 uA) with Ra halved (6.8 kOhm; Rb 36.2 kOhm, so RUN's R stays 43 kOhm) and the idle-node OTA's tail
+  doubled: R C1 in ACQUIRE 0.82 us instead of 1.64 us, Icp R unchanged, by hand 52 deg at 500-650 kHz. The pll
+  deck on a copy (schematic, ab_zcd extracted): at ss_cold FB - REF fell from 24 to 10 ns in 1.2 us (26 to 18
+  ns before), then stayed near 2 ns (1.6-1.9 ns from 6 us on), and LOCK and RUN came at about 7.0 us (7.3 us
+  before): no figure by the deck's end at 7.06 us. At ss_hot LOCK came at 3.97 us (5.64 us before), the
+  hand-off reached code 4 at 6.22 us, and FB - REF then went from -9 ns through zero to +2.5 ns (8.3-9.1 us),
+  static 2.98 ns at the end: no figure by 9.42 us. Not adopted: ss_cold's tail did not halve with R C1, so
+  the filter's zero is not what holds it, and the RUN loop's slow mode (the note on tap error above) still
+  follows every step of the hand-off.
+- Attempt 2, the deck: the pll deck assumed LOCK by 5 us, the plan's budget, and ended there plus the
+  hand-off; the row's limit is 10 us. The deck now runs until the hand-off's end plus the window counted from
+  RUN's own rise (a bench timer started by RUN and one stop condition; the edges file is read up to that
+  end), and at most to 10 us plus the hand-off and the window. A first form paused at RUN's rise and resumed
+  the transient; linearize then carried the last values on to the analysis's end, which the post read as a
+  LOCK and RUN drop at tt: the post now reads up to t_end, and the deck needs no resume.
