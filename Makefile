@@ -10,11 +10,9 @@
 #                                  (from EN through the hand-off, then 16 periods at the corner's code), then
 #                                  tools/presets.py writes that corner's column of bench/rectifier_presets.spice
 #                                  with the checksum of its sources
-#   make resnap [CORNERS=...]      after make trim (or a change to ip/ that keeps the operating point): 16 periods
-#                                  from each column (bench/resnap.sp), then the column remade from that run's
-#                                  last point: a whole state at the operating point
+#   make resnap [CORNERS=...]      after make trim: 16 periods from each trimmed column (bench/resnap.sp), then
+#                                  the column remade from that run's last point: a whole state at the operating point
 #   make taps-states [CORNERS=...] the taps bench's states, 8 codes a corner (tools/taps_states.sh)
-#   make taps-resettle [CORNERS=...]  each taps state settled again from itself at its code (tools/taps_resettle.sh)
 #   make states                    the settled code-1 state at ss_cold (bench/snap_code.sp) for the code-0 case
 #   make cases [CORNER=tt]         the receiver's disturbance and bad-input cases (bench/case_*.sp), from the presets
 #   make crossings                 each block's shortest deck at the corner crossings (bench/crossings.toml)
@@ -31,7 +29,7 @@ PDK_ROOT ?= /opt/pdk
 DVERR ?= -0.04,0,0.04
 SCANJOBS ?= 3
 
-.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim resnap taps-states taps-resettle states cases crossings clean
+.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim resnap taps-states states cases crossings clean
 
 rectifier: layout
 	signoff sim $(CONFIG) rectifier --corner tt
@@ -109,13 +107,6 @@ taps-states: layout
 	  case $$c in tt) k=3;; ss_cold) k=2;; *) k=4;; esac; \
 	  tools/taps_states.sh $$c $$k & pids="$$pids $$!"; \
 	done; s=0; for p in $$pids; do wait $$p || s=1; done; exit $$s
-
-# Outside CI: each of the 32 entries settled again from itself at its own code (bench/taps_resettle.sp, the
-# body's nsettle periods); after a change to ip/ that keeps the operating point, or to let the RUN loop's slow
-# mode decay further
-taps-resettle: layout
-	for c in $(CORNERS); do for k in 0 1 2 3 4 5 6 7; do echo "$$c $$k"; done; done | \
-	  xargs -P $(JOBS) -L 1 tools/taps_resettle.sh
 
 # Outside CI: the settled code-1 state at ss_cold with the duty at its floor, for the code-0 case (DR19)
 states: layout

@@ -21,9 +21,9 @@
 .meas tran phi_used param='phi_emf'
 .meas tran t_snap param='tsnap'
 .meas tran code_state param='code'
-.meas tran verr_end find v(xrx.VERR) at={tsnap-0.5n}
-.meas tran lock_end find v(LOCK) at={tsnap-0.5n}
-.meas tran run_end find v(xrx.RUN) at={tsnap-0.5n}
+.meas tran verr_end find v(xrx.VERR) at={tsnap}
+.meas tran lock_end find v(LOCK) at={tsnap}
+.meas tran run_end find v(xrx.RUN) at={tsnap}
 .control
 run
 rusage time

@@ -69,10 +69,8 @@ TRIMMED = ("p_verr", "p_c1t")
 TAPS_OUT = ROOT / "bench" / "taps_presets.spice"
 CODES = 8
 # the taps states are made from the rectifier presets (the corner's own code; those columns carry the same
-# SOURCES, and a trim moves VERR and C1's plate together, which taps_state0.sp resets), from each other and
-# from themselves (taps_resettle.sp)
-TAPS_SOURCES = BASE_SOURCES + ["bench/taps_state0.sp", "bench/taps_state.sp", "bench/taps_state_body.spice",
-                               "bench/taps_resettle.sp"]
+# SOURCES, and a trim moves VERR and C1's plate together, which taps_state0.sp resets) and from each other
+TAPS_SOURCES = BASE_SOURCES + ["bench/taps_state0.sp", "bench/taps_state.sp"]
 # bench nodes that touch only voltage sources and inductors (no diagonal element in the matrix, which KLU
 # cannot give an .ic): their voltages follow from the sources and need no preset
 NO_DIAGONAL = {"v(coil2)", "v(e0)", "v(ma1)", "v(ma2)", "v(mvo)", "v(mvd)", "v(mpg)", "v(vrefb)", "v(vddb)", "v(eaacx)"}

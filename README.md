@@ -144,8 +144,8 @@ loop above the peak of P(D), where a longer pulse delivers less power.
 | switching frequency | 6.78 MHz (T = 147.49 ns), tap step T/16 = 9.22 ns |
 | bridge | QN 18 mm, QP 33 mm, L = 0.5 um (g5v0d10v5) |
 | ramp | 0 to 1.2 V in T/2 (19 uA into a 1 pF MIM) |
-| EA | two-stage Miller OTA, VOUT/3.5 against VREF, network mid-band gain 21 (VOUT to VERR 6.0), zero R2 C1 3.0-5.1 kHz, pole R2 C2 100-170 kHz over the corners (the network's values; gain 11 with the zero at 6.0-10.2 kHz before ss_cold's margin was mended, docs/failures.md); OTA alone 73-75 dB, 5.3-9.3 MHz, 77-87 deg (bench/blocks/ea_ac.sp, schematic); preset to 0.45 V while RUN is low |
-| regulation loop | measured by the rectifier bench at each corner (loop broken at VERR, the modulator gain dI/dVERR and the output conductance from its runs 1-3); the crossover is about 40 kHz per A/V of modulator gain with the network of gain 21 (20 kHz per A/V with gain 11: ip/ab_ea.spice has that table by hand, for -0.2 to -1.8 A/V, C_OUT 22 uF, 42 and 210 Ohm) |
+| EA | two-stage Miller OTA, VOUT/3.5 against VREF, network mid-band gain 11 (VOUT to VERR 2.88), zero 6.0-10.2 kHz, pole 100-170 kHz over the corners; OTA alone 73-75 dB, 5.3-9.3 MHz, 77-87 deg (bench/blocks/ea_ac.sp, schematic); preset to 0.45 V while RUN is low |
+| regulation loop (by hand) | crossover about 20 kHz per A/V of modulator gain dI/dVERR: 12-30 kHz for -0.50 to -1.51 A/V with 75-86 deg at every corner and load (the EA's measured response, C_OUT 22 uF, 42 and 210 Ohm; ip/ab_ea.spice has the table); the rectifier bench measures dI/dVERR and pm_deg at each corner |
 | ZCD | 7.7-11.3 mV hysteresis (extracted), ZC held high >= 14 ns; the sense path and latch stay open 6.3-7.5 ns after GNA's fall (a second sense switch gated from the latch enable), so a gate edge up to 3 ns early at code 0 keeps its crossing (DR19); then the decision is held while QNA is off |
 | OVP | 4.26 V rising, 4.24 V falling: a divider of 71 equal poly units tapped at 20/71 against VREF, hysteresis (20.2-20.4 mV) in the divider; 23-30 uA; 0.23-0.47 us from a 1 mV/ns crossing |
 | PLL | nine-NAND PFD of static gates (DR20); pump 12.3-12.8 uA (ACQUIRE) / 1.14-1.27 uA (RUN), R 15 / 43 kOhm, C1 109 pF; pump timer about T/4 (a missed REF edge pumps 31-40 ns); lock detector near window T/44 (3.4 ns), 5T/44 once locked |
