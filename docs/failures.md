@@ -427,11 +427,27 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   presets of the network before): tt 71.5 deg at 16.9 kHz, ss_cold 61.8 deg at 5.0 kHz, ss_hot 68.5 deg at
   22.6 kHz, ff_cold 69.5 deg at 17.4 kHz; output and efficiency as before (tt 4.197 V, 86.3 %). Met at every
   corner.
-- Fix: attempt 1 in ip/ab_ea.spice. The operating point is the same (R2 carries no DC), so the presets were
-  settled again from themselves with the new network (make resnap; make taps-resettle), and the code-1 state
-  remade from EN (make states).
-- Not met by this: DR17's 12-30 kHz at ss_cold (5.0 kHz), which would need four times the gain there and
-  would put the other corners above 30 kHz.
+- Not in ip/ yet: the presets settled again from themselves with it did not hold the operating point (the
+  note below), so the change waits for make trim and make resnap at every corner and the taps states after
+  them. The row stays pending with attempt 1's figures.
+- Not met by attempt 1 either: DR17's 12-30 kHz at ss_cold (5.0 kHz), which would need four times the gain
+  there and would put the other corners above 30 kHz.
+
+## Presets settled again after the EA's change: VERR off the operating point
+- Seen: with attempt 1's network in ip/ab_ea.spice, make resnap (16 periods from each column), make states
+  and make taps-resettle (24 periods from each taps entry), then CI's rectifier run of that head (535bdf1,
+  schematic, ab_zcd extracted): pm_deg 70.9 / 64.6 / 69.2 / 58.2 deg at 17.0 / 6.3 / 23.7 / 8.0 kHz (tt /
+  ss_cold / ss_hot / ff_cold), but the zero of C_OUT's current lay 3.52 VERR steps (ss_cold) and -2.39 steps
+  (ff_cold) from the new presets, beyond the post's two-step reach, so efficiency_pct and vout_v printed -1
+  there and the output and efficiency rows, met before, missed. tt and ss_hot held (86.3 % and 4.197 V; 76.6 %
+  and 4.197 V). The run was stopped there; the taps and pll benches gave no figure.
+- Cause: the network's proportional part, R2/Rin times VFB - VREF, doubled with R2. The snapshot's VFB - VREF
+  (a few mV of ripple and offset) then puts VERR tens of mV from where the old network held it, and 16
+  periods are far too short for the regulation loop (5-24 kHz) to bring it back; "no DC change" held for the
+  circuit's balance, not for the state.
+- Fix: not yet. The head went back to the network of gain 11 with its presets and taps states as they were;
+  the change needs make trim and make resnap at every corner (about 1.5 hours on 8 cores) and the taps states
+  after them.
 
 ## Tap error: the RUN loop's slow mode in the states (tap_error)
 - Seen: CI's taps run (above, "Tap error from settled states"). A copy of the taps deck at ss_cold that also
@@ -444,8 +460,9 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   at tt, more at ss_cold). A one-tap step is a 9.2 ns phase step at the PFD; with the crossover about four
   times the zero, about a fifth of it decays with R C1, and the chains of make taps-states (24 periods a step,
   one step after another) leave 2-4 ns of it. The states are not settled; the loop is not off.
-- Attempt 2: every entry settled 24 periods more from itself at its own code (make taps-resettle, which also
-  carries the EA's new network into the states).
+- Attempt 2: every entry settled 24 periods more from itself at its own code (a make taps-resettle target on
+  535bdf1, with the EA's new network). Not measured: CI's run of that head was stopped after the rectifier's
+  miss above, before the taps bench finished, and the head went back (the target and its deck with it).
 
 ## PLL: lock time, the recorded attempts (lock_time)
 - Seen: CI's pll run before these attempts (above, "PLL deck: no lock by the deck's end").
