@@ -3,11 +3,9 @@
 * lock run sees the tank's gain and pole (DR7) and the feedback path holds the real cells (DR6).
 *   EN rises at 20 ns with PH at the corner's code (the table on emf): ACQUIRE (both low sides on, code 2,
 *   the acquisition pump) until LOCK; RUN at code 2 with the duty at its floor (DR11) and the RUN pump
-*   (DR19), then one step every 8 periods to the corner's code. The run ends (a stop condition on a bench
-*   timer started by RUN's first rise) at the end of the hand-off, (|code - 2| + 1) * 8 periods after RUN,
-*   plus nwin periods, the settled window (t_win to t_end, printed by the control block; the edges file runs
-*   on to tmax with the last values, and the post reads it up to t_end). Without RUN by tmax (the lock limit
-*   of 10 us, plus the hand-off and the window) the run ends there and no lock is judged.
+*   (DR19), then one step every 8 periods to the corner's code. thand (from_en.spice) is the end of the
+*   hand-off in the plan's lock budget (LOCK by 5 us, then (|code - 2| + 1) * 8 periods); the run goes on
+*   for nwin periods after it, the settled window.
 * Figures (tools/pll_post.py, from the edges of ZC, GNA, GNB, REF, FB, LOCK, RUN, the code and the coil
 * current on a 0.1 ns grid):
 *   lock_us        EN to the later of LOCK's first rise and the first gate edge at the corner's code after
@@ -21,34 +19,21 @@
 *                  per period after RUN (DR5)
 *   cpu_s_per_us   ngspice's analysis time per simulated microsecond (DR15)
 .include from_en.spice
-.param nwin=6 tmax={10u + (abs(code-2)+1)*8*tper + nwin*tper}
+.param nwin=6 tend={thand + nwin*tper}
 * only the vectors the post reads
 .save v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV) v(xrx.PHR0)
-+ v(xrx.PHR1) v(xrx.PHR2) i(vmac1) v(trun)
++ v(xrx.PHR1) v(xrx.PHR2) i(vmac1)
 .option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 trtol=20 klu
-.tran 0.1n {tmax} 0 0.25n
+.tran 0.1n {tend} 0 0.25n
 .meas tran t_per param='tper'
+.meas tran t_win param='thand'
+.meas tran t_end param='tend'
 .meas tran t_en param='ten'
 .meas tran v_dd param='vdd'
 .meas tran code_pll param='code'
-.csparam tper={tper}
-.csparam nwin={nwin}
-.csparam nhand={(abs(code-2)+1)*8}
-.csparam tmax={tmax}
-* bench timer: 1 V per us from RUN's first rise on (it keeps running if RUN falls), so that one stop
-* condition ends the run at the hand-off's end plus the window, with no resumed transient
-btrun 0 trun i={1u*((v(xrx.RUN) > vdd/2) || (v(trun) > 1m))}
-ctrun trun 0 1p
-rtrun trun 0 1e12
 .control
-let t_after = 1e6*(nhand + nwin)*tper
-stop when v(trun) > $&t_after
 run
-let t_end = time[length(time)-1]
-let t_win = t_end - nwin*tper
 rusage time
-echo t_win = $&t_win
-echo t_end = $&t_end
 set wr_singlescale
 linearize v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV) v(xrx.PHR0) v(xrx.PHR1) v(xrx.PHR2) i(vmac1)
 wrdata pll_edges.txt v(xrx.ZC) v(xrx.GNA) v(xrx.GNB) v(xrx.REF) v(xrx.FB) v(LOCK) v(xrx.RUN) v(VDRV) v(xrx.PHR0) v(xrx.PHR1) v(xrx.PHR2) i(vmac1)

@@ -105,25 +105,6 @@ def test_pll_post_known_answer(tmp_path):
     assert out["cpu_s_per_us"] == pytest.approx(45 / 4)
 
 
-def test_pll_post_reads_up_to_the_decks_end(tmp_path):
-    """Samples after t_end (the deck stopped there; linearize holds the last values) are not read: a LOCK
-    and RUN fall placed after t_end counts as no drop, and the same fall before t_end counts."""
-    t = np.arange(0, 4.5e-6, 0.1e-9)
-    w = _pll_waves(t)
-    w[t > 4.2e-6, 6] = 0.0   # LOCK falls after the deck's end
-    w[t > 4.2e-6, 7] = 0.0   # RUN too
-    _write_pll_log(tmp_path)
-    np.savetxt(tmp_path / "pll_edges.txt", w)
-    out = pll_post.measure(tmp_path)
-    assert out["lock_drops"] == 0 and out["run_drops"] == 0 and out["locked"] == 1
-    _write_pll_log(tmp_path, t_end=4.4e-6, t_win=3.4e-6)
-    out = pll_post.measure(tmp_path)
-    assert out["lock_drops"] == 1 and out["run_drops"] == 1
-    _write_pll_log(tmp_path, t_end=4.8e-6)   # the file stops short of the deck's end: not whole
-    with pytest.raises(waves.MeasureError):
-        pll_post.measure(tmp_path)
-
-
 def test_pll_post_errors_keep_their_sign_either_leg(tmp_path):
     _write_pll_log(tmp_path)
     t = np.arange(0, 4e-6, 0.1e-9)

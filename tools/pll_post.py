@@ -2,7 +2,7 @@
 static and worst errors, lock and RUN drops and ZC edges per period.
 
 Reads run.log (the deck's times) and pll_edges.txt (ZC, GNA, GNB, REF, FB, LOCK, RUN, VDRV, the code
-register PHR0..2 and the coil current on a uniform grid, read up to t_end, where the deck stops) in $SIGNOFF_DIR, or the folder given as the first
+register PHR0..2 and the coil current on a uniform grid) in $SIGNOFF_DIR, or the folder given as the first
 argument. Definitions are in bench/pll.sp's header. A lock that never happens leaves lock_us unprinted
 (the row then misses), with locked = 0; likewise pullin_us, and the window's errors when the code is not
 the corner's there.
@@ -78,12 +78,6 @@ def measure(folder):
     p = waves.log_values(log, ["t_per", "t_win", "t_end", "t_en", "v_dd", "code_pll"])
     per, half, end = p["t_per"], p["v_dd"] / 2, p["t_end"]
     d = waves.read_wrdata(folder / "pll_edges.txt", NAMES)
-    # the deck stops at t_end; linearize carries the last values on to the analysis's end, which was not
-    # simulated, so only the samples up to t_end are read
-    inside = d["time"] <= end + 1e-12
-    if not np.any(d["time"] >= end - per):
-        raise waves.MeasureError("pll_edges.txt ends more than a period before t_end")
-    d = {name: values[inside] for name, values in d.items()}
     t = d["time"]
     zc = waves.crossings(t, d["zc"], half, "rise")
     # a gate's fall counts when the gate stays below half of VDRV for 3 ns (its ringing at the rising edge

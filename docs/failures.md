@@ -481,4 +481,8 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   RUN's own rise (a bench timer started by RUN and one stop condition; the edges file is read up to that
   end), and at most to 10 us plus the hand-off and the window. A first form paused at RUN's rise and resumed
   the transient; linearize then carried the last values on to the analysis's end, which the post read as a
-  LOCK and RUN drop at tt: the post now reads up to t_end, and the deck needs no resume.
+  LOCK and RUN drop at tt; the timer form fixes that (the post reading up to t_end). On a copy at tt it gave
+  lock_us 6.86 us, no drops (as before). Not kept: in CI on 47a57ca its runs were still going
+  after 40 minutes (277 CPU-s per us at tt), so at ss_cold (about 9.4 us) it would pass the bench's 40-minute
+  limit; the deck went back to the plan's budget, and lock_time stays pending with CI's figures of the landed
+  head.
