@@ -477,12 +477,12 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   the filter's zero is not what holds it, and the RUN loop's slow mode (the note on tap error above) still
   follows every step of the hand-off.
 - Attempt 2, the deck: the pll deck assumed LOCK by 5 us, the plan's budget, and ended there plus the
-  hand-off; the row's limit is 10 us. The deck now runs until the hand-off's end plus the window counted from
+  hand-off; the row's limit is 10 us. The tried deck ran until the hand-off's end plus the window counted from
   RUN's own rise (a bench timer started by RUN and one stop condition; the edges file is read up to that
   end), and at most to 10 us plus the hand-off and the window. A first form paused at RUN's rise and resumed
   the transient; linearize then carried the last values on to the analysis's end, which the post read as a
   LOCK and RUN drop at tt; the timer form fixes that (the post reading up to t_end). On a copy at tt it gave
-  lock_us 6.86 us, no drops (as before). Not kept: in CI on 47a57ca its runs were still going
-  after 40 minutes (277 CPU-s per us at tt), so at ss_cold (about 9.4 us) it would pass the bench's 40-minute
+  lock_us 6.86 us, no drops (as before). Not kept: in CI on 47a57ca its ss_cold, ss_hot and ff_cold
+  runs were still going after about 40 minutes (tt's ran at 277 CPU-s per us), so at ss_cold (about 9.4 us) it would pass the bench's 40-minute
   limit; the deck went back to the plan's budget, and lock_time stays pending with CI's figures of the landed
   head.
