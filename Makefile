@@ -16,6 +16,9 @@
 #   make states                    the settled code-1 state at ss_cold (bench/snap_code.sp) for the code-0 case
 #   make cases [CORNER=tt]         the receiver's disturbance and bad-input cases (bench/case_*.sp), from the presets
 #   make crossings                 each block's shortest deck at the corner crossings (bench/crossings.toml)
+#   make rest [CORNERS=ss_cold]    the rectifier deck from each column, then the column's output nodes moved to where
+#                                  the EA's integrator rests and C1's plate to VERR (tools/presets.py rest); then
+#                                  make trim and make resnap
 #   make trim [CORNERS=...] [DVERR=a,b,c]   bench/trim.sp at each corner with VERR's preset moved by each
 #                                  dverr, then VERR's preset moved to the interpolated zero of C_OUT's mean
 #                                  current between the two points that bracket it (tools/presets.py scan)
@@ -29,7 +32,7 @@ PDK_ROOT ?= /opt/pdk
 DVERR ?= -0.04,0,0.04
 SCANJOBS ?= 3
 
-.PHONY: rectifier sim test pytest signoff layout step startup ovp presets trim resnap taps-states states cases crossings clean
+.PHONY: rectifier sim test pytest signoff layout step startup ovp presets rest trim resnap taps-states states cases crossings clean
 
 rectifier: layout
 	signoff sim $(CONFIG) rectifier --corner tt
@@ -87,6 +90,15 @@ resnap: layout
 	for c in $(CORNERS); do \
 	  python3 tools/presets.py snap $$(ls -d build/presets/resnap_$$c/spec/resnap/*/ | head -n 1) $$c \
 	    --source "make presets, make trim, then make resnap ($$c)" || exit 1; \
+	done
+
+rest: layout
+	for c in $(CORNERS); do \
+	  signoff sim bench/presets.toml trim --corner $$c --out build/presets/rest_$$c > build/rest_$$c.log 2>&1 & \
+	done; wait
+	for c in $(CORNERS); do \
+	  python3 tools/presets.py rest $$(ls -d build/presets/rest_$$c/spec/trim/*/ | head -n 1) $$c \
+	    --source "make rest ($$c)" || exit 1; \
 	done
 
 trim: layout

@@ -3,9 +3,14 @@
 * Two-stage Miller OTA (NMOS input) with a poly divider from VOUT and a type-II network, non-inverting:
 *     VERR = VFB + (VFB - VREF) * Zf / Rin,   VFB = VOUT / 3.5,   Zf = (R2 + 1/sC1) || 1/sC2
 * The receiver regulates above the peak of P(D), where a longer pulse delivers less power, so VOUT high
-* raises VERR (longer pulse) (DR2). Mid-band gain 1 + R2/Rin = 11 (VOUT to VERR 2/7 x 11 = 3.1), lowered
-* from 84 so that the regulation loop crosses at 12-30 kHz (DR17); zero R2 C1 7.7 kHz; pole 128 kHz.
-* Rin and R2 are the same unit, so the gain holds over corners; the zero and pole follow R and C.
+* raises VERR (longer pulse) (DR2). Mid-band gain 1 + R2/Rin = 21 (VOUT to VERR 2/7 x 21 = 6.0); zero R2 C1
+* 3.9 kHz; pole R2 C2 128 kHz. The measured modulator gains (-0.08 to -0.57 A/V) are below the plan's -0.5 to
+* -1.5 A/V, so the gain is twice the first 11 and the zero half as high: the loop crosses at 5-23 kHz with
+* 62-72 deg (ss_cold's gain is the lowest; with gain 11 and the zero at 7.7 kHz it crossed at 3.4 kHz, under
+* the zero, with 37.6 deg). Rin and R2 are the same poly and width (R2's units twice Rin's length), so the
+* gain holds over corners; the zero and pole follow R and C.
+* The block figures below (ea_ac, ea) were simulated with the network before, R2 10 x 49 kOhm and C2 2.7 pF;
+* CI's ea_ac run gives this network's.
 * Preset (DR11): while RUN is low the second stage is off and VERR and C1's far plate are held at VFLR,
 * so C1 is charged to VFLR - VREF, VFLR = 3/8 VREF = 0.45 V from a divider that draws only then; at RUN's
 * rise, with VOUT at 4.2 V, VERR starts at VFB + VFLR - VREF = 0.45 V, below the ramp at the floor tap
@@ -51,19 +56,19 @@ xrt5 DT4 VFB VSS sky130_fd_pr__res_high_po_1p41 l=210 $ top, unit 5
 xrb1 VFB DB1 VSS sky130_fd_pr__res_high_po_1p41 l=210 $ bottom, unit 1 of 2
 xrb2 DB1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=210 $ bottom, unit 2
 * type-II network
-xrin VREF X VSS sky130_fd_pr__res_high_po_0p35 l=48 $ Rin one 49 kOhm unit, matched to R2's: mid-band gain 1 + R2/Rin = 11 (DR17)
-xr21 VERR R2A VSS sky130_fd_pr__res_high_po_0p35 l=48 $ R2 = 10 units of 49 kOhm, about 490 kOhm
-xr22 R2A R2B VSS sky130_fd_pr__res_high_po_0p35 l=48
-xr23 R2B R2C VSS sky130_fd_pr__res_high_po_0p35 l=48
-xr24 R2C R2D VSS sky130_fd_pr__res_high_po_0p35 l=48
-xr25 R2D R2E VSS sky130_fd_pr__res_high_po_0p35 l=48
-xr26 R2E R2F VSS sky130_fd_pr__res_high_po_0p35 l=48
-xr27 R2F R2G VSS sky130_fd_pr__res_high_po_0p35 l=48
-xr28 R2G R2H VSS sky130_fd_pr__res_high_po_0p35 l=48
-xr29 R2H R2I VSS sky130_fd_pr__res_high_po_0p35 l=48
-xr2a R2I C1T VSS sky130_fd_pr__res_high_po_0p35 l=48
-xc1 C1T X sky130_fd_pr__cap_mim_m3_1 w=145 l=145 $ C1 ~42 pF: zero R2 C1 at 7.7 kHz
-xc2 VERR X sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ C2 ~2.7 pF: pole at 128 kHz
+xrin VREF X VSS sky130_fd_pr__res_high_po_0p35 l=48 $ Rin one 49 kOhm unit, R2's poly and width: mid-band gain 1 + R2/Rin = 21
+xr21 VERR R2A VSS sky130_fd_pr__res_high_po_0p35 l=96 $ R2 = 10 units of 98 kOhm (twice Rin's length), about 980 kOhm
+xr22 R2A R2B VSS sky130_fd_pr__res_high_po_0p35 l=96
+xr23 R2B R2C VSS sky130_fd_pr__res_high_po_0p35 l=96
+xr24 R2C R2D VSS sky130_fd_pr__res_high_po_0p35 l=96
+xr25 R2D R2E VSS sky130_fd_pr__res_high_po_0p35 l=96
+xr26 R2E R2F VSS sky130_fd_pr__res_high_po_0p35 l=96
+xr27 R2F R2G VSS sky130_fd_pr__res_high_po_0p35 l=96
+xr28 R2G R2H VSS sky130_fd_pr__res_high_po_0p35 l=96
+xr29 R2H R2I VSS sky130_fd_pr__res_high_po_0p35 l=96
+xr2a R2I C1T VSS sky130_fd_pr__res_high_po_0p35 l=96
+xc1 C1T X sky130_fd_pr__cap_mim_m3_1 w=145 l=145 $ C1 ~42 pF: zero R2 C1 at 3.9 kHz
+xc2 VERR X sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9 $ C2 ~1.35 pF: pole R2 C2 at 128 kHz
 * bias
 xn0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IB diode
 xnt TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail 10 uA

@@ -217,3 +217,27 @@ def test_taps_entries_round_trip_and_check(tmp_path):
     # a run that held another code than the one asked for
     with pytest.raises(waves.MeasureError):
         presets.tapsnap(snap, "tt", 3, out, tmp_path, "wrong")
+
+
+def test_rest_moves_the_output_to_the_eas_rest_either_way(tmp_path):
+    root, out = tmp_path / "root", tmp_path / "p.spice"
+    _tree(root)
+    _snap(tmp_path / "a")
+    presets.main(["snap", str(tmp_path / "a"), "tt", "--out", str(out), "--root", str(root)])
+    rect = tmp_path / "rect"
+    rect.mkdir()
+    # V(X) 10 mV under VREF: the EA rests with the output 3.5 x 10 mV higher
+    (rect / "run.log").write_text("vout_avg_v_r1 = 4.16\nvx_avg_r1 = 1.19\nv_ref_r1 = 1.2\n")
+    assert presets.main(["rest", str(rect), "tt", "--out", str(out), "--root", str(root)]) == 0
+    table = presets.read_table(out)[0]
+    for key, start in (("p_voutb", 7.5), ("p_vcout", 8.5), ("p_vout", 9.5), ("p_vdrv", 10.5)):
+        assert table[key][0] - start == pytest.approx(0.035, abs=1e-9)
+    assert table["p_x"][0] - 6.5 == pytest.approx(0.010, abs=1e-9)            # X with VFB, through the divider
+    assert table["p_c1t"][0] == pytest.approx(4.5, abs=1e-9)                   # C1's plate at VERR
+    assert table["p_verr"][0] == pytest.approx(4.5, abs=1e-9)                  # VERR itself stays
+    (rect / "run.log").write_text("vout_avg_v_r1 = 4.24\nvx_avg_r1 = 1.21\nv_ref_r1 = 1.2\n")
+    assert presets.main(["rest", str(rect), "tt", "--out", str(out), "--root", str(root)]) == 0
+    assert presets.read_table(out)[0]["p_vcout"][0] - 8.5 == pytest.approx(0.0, abs=1e-9)   # back down 35 mV
+    (rect / "run.log").write_text("vout_avg_v_r1 = 4.16\nv_ref_r1 = 1.2\n")
+    with pytest.raises(waves.MeasureError):   # V(X) missing from the log
+        presets.main(["rest", str(rect), "tt", "--out", str(out), "--root", str(root)])

@@ -3,6 +3,7 @@
 usage: python3 tools/presets.py snap RUN_FOLDER CORNER [--at T] [--source S] [--out FILE]
        python3 tools/presets.py trim RECTIFIER_FOLDER CORNER [--source S] [--out FILE]
        python3 tools/presets.py scan SCAN_FOLDER CORNER [--source S] [--out FILE]
+       python3 tools/presets.py rest RECTIFIER_FOLDER CORNER [--source S] [--out FILE]
        python3 tools/presets.py check [--out FILE] [--corners C ...]
        python3 tools/presets.py tapsnap RUN_FOLDER CORNER CODE [--source S] [--taps FILE]
        python3 tools/presets.py tapscheck [--taps FILE] [--corners C ...]
@@ -25,6 +26,11 @@ interpolation).
 scan reads every run.log under SCAN_FOLDER (bench/trim.sp at several dverr, the points of one --at sweep)
 and moves p_verr and p_c1t by the dverr at which C_OUT's mean current, linear between the two neighbouring
 points that bracket zero, is zero; it fails when no pair of points brackets zero.
+rest reads a rectifier run's log (run 1) and puts the corner's output nodes where the EA's integrator rests
+(tools/rectifier_post.py's rest_vout: V(X) at VREF), the EA's inverting node X with them through the divider,
+and C1's plate at VERR, so that no current flows in R2: a column snapped before the output reached
+regulation (ss_cold's, after its long acquisition with the bridge off) is then a state the EA holds. Run
+make trim and make resnap after it.
 check recomputes the checksum of the files the presets are made from (SOURCES; BASE_SOURCES with --sources
 base, for a state made from EN alone) and fails (exit 1) when a
 corner's column (of --corners, all four by default) is missing or was made from other files: a stale
@@ -66,6 +72,7 @@ SOURCE_SETS = {"rectifier": SOURCES, "base": BASE_SOURCES}
 PARAM_NODES = {"v(xrx.verr)": "p_verr", "v(xrx.xea.c1t)": "p_c1t", "v(xrx.xea.x)": "p_x",
                "v(voutb)": "p_voutb", "v(vcout)": "p_vcout", "v(vout)": "p_vout", "v(vdrv)": "p_vdrv"}
 TRIMMED = ("p_verr", "p_c1t")
+OUTPUT_NODES = ("p_voutb", "p_vcout", "p_vout", "p_vdrv")
 TAPS_OUT = ROOT / "bench" / "taps_presets.spice"
 CODES = 8
 # the taps states are made from the rectifier presets (the corner's own code; those columns carry the same
@@ -289,6 +296,23 @@ def scan_step(points):
                              + ", ".join(f"{d * 1e3:+.0f} mV -> {i:.1f} mA" for d, i in points))
 
 
+def rest_step(log):
+    """The output nodes' step (V) to the EA's rest, from run 1 of a rectifier run."""
+    import rectifier_post  # noqa: E402
+    v = waves.log_values(log, ["vout_avg_v_r1", "vx_avg_r1", "v_ref_r1"])
+    return rectifier_post.rest_vout(v["vout_avg_v_r1"], v["vx_avg_r1"], v["v_ref_r1"]) - v["vout_avg_v_r1"]
+
+
+def rest(table, col, step):
+    """Column col moved to the EA's rest: the output nodes by step, X by step / 3.5 (the divider), C1's
+    plate to VERR (no current in R2)."""
+    import rectifier_post  # noqa: E402
+    for key in OUTPUT_NODES:
+        table[key][col] += step
+    table["p_x"][col] += step / rectifier_post.DIVIDER
+    table["p_c1t"][col] = table["p_verr"][col]
+
+
 def scan_points(folder):
     """[(dverr, icout_ma)] from the run.log files under folder (one per point of the sweep)."""
     logs = sorted(Path(folder).rglob("run.log"))
@@ -303,7 +327,7 @@ def scan_points(folder):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("action", choices=["snap", "trim", "scan", "check", "tapsnap", "tapscheck"])
+    parser.add_argument("action", choices=["snap", "trim", "scan", "rest", "check", "tapsnap", "tapscheck"])
     parser.add_argument("folder", nargs="?")
     parser.add_argument("corner", nargs="?", choices=CORNERS)
     parser.add_argument("code", nargs="?", type=int, choices=range(CODES))
@@ -345,8 +369,19 @@ def main(argv):
         print(f"presets: every column made from the sources as they are ({now})")
         return 0
     if args.folder is None or args.corner is None:
-        parser.error("snap, trim and scan need a run folder and a corner")
+        parser.error("snap, trim, scan and rest need a run folder and a corner")
     folder, col = Path(args.folder), CORNERS.index(args.corner)
+    if args.action == "rest":
+        if not made[col]:
+            raise waves.MeasureError(f"the {args.corner} column was never generated: nothing to move")
+        step = rest_step(folder / "run.log")
+        rest(table, col, step)
+        sums[col] = now
+        sources[col] += (f"; the output moved {step * 1e3:+.1f} mV to the EA's rest, C1's plate to VERR "
+                         f"({args.source or folder})")
+        write_table(args.out, table, made, sums, sources)
+        print(f"output moved {step * 1e3:+.2f} mV to the EA's rest; C1's plate to VERR")
+        return 0
     if args.action in ("trim", "scan"):
         if not made[col]:
             raise waves.MeasureError(f"the {args.corner} column was never generated: nothing to trim")

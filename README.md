@@ -53,10 +53,10 @@ or at each code (bench/taps_presets.spice). Rows not met are in `signoff/pending
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (D 0.744) | 4.196 V (D 0.575) | 4.197 V (D 0.578) | 4.197 V (D 0.636) | met |
-| efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.3 % | 92.1 % | 76.5 % | 80.1 % | met (the 85 % stretch too, at tt) |
-| control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.473 mA | 0.366 mA | 0.469 mA | 0.474 mA | met |
-| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 55.2 deg at 10.5 kHz | 37.6 deg at 3.4 kHz | 61.2 deg at 12.0 kHz | 48.5 deg at 11.4 kHz | pending (ss_cold) |
+| output (vout_v, rectifier) | 4.116-4.284 V | 4.197 V (D 0.742) | 4.196 V (D 0.557) | 4.197 V (D 0.586) | 4.197 V (D 0.628) | met |
+| efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.4 % | 91.8 % | 76.6 % | 80.2 % | met (the 85 % stretch too, at tt) |
+| control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.473 mA | 0.368 mA | 0.468 mA | 0.475 mA | met |
+| loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 71.3 deg at 15.6 kHz | 62.7 deg at 5.1 kHz | 70.9 deg at 18.5 kHz | 66.7 deg at 10.9 kHz | met |
 | lock time (lock_us, pll) | <= 10 us | 6.86 us (static error -0.27 ns, window error 0.49 ns, no drops) | no LOCK by the deck's end at 7.06 us (LOCK comes at 7.3 us in the snapshot run) | not locked by the deck's end at 8.54 us (the hand-off to code 4 not finished: window error 6.9 ns) | not locked by the deck's end at 9.42 us: one LOCK and one RUN drop, window error 5.2 ns | pending |
 | tap error (tap_err_ns, taps) | <= 2 ns | codes 2-7: 0.74 / 0.17 / 2.04 / 2.01 / 1.60 / 1.32 ns; codes 0-1 not judged (their states lost LOCK) | 3.91 ns (codes 0-7: 1.62 / 1.62 / 3.82 / 2.56 / 2.52 / 2.76 / 2.90 / 3.91 ns) | codes 2-7: 1.97 / 1.55 / 1.44 / 2.16 / 2.91 / 3.47 ns; codes 0-1 not judged | codes 2-7: 0.29 / 0.26 / 0.21 / 1.41 / 3.24 / 1.79 ns; codes 0-1 not judged | pending |
 | ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.28 ns | 3.55 ns | 3.90 ns | 2.81 ns | met (extracted layout); signoff run signoff/ab_zcd.toml: 3.27 / 3.56 / 3.93 / 2.81 ns |
@@ -75,9 +75,9 @@ Other figures (schematic):
 
 | figure | value | run |
 |---|---|---|
-| loss split at tt (mW) | in 493, out 428; gate 22.4, pins 7.4, control 0.86, switches and rest 35.0 (run 1) | CI's rectifier run at tt, schematic with ab_zcd extracted |
-| coil current, bridge lag at tt | 0.44 A peak, bridge fundamental 63.2 deg behind the current, D = 0.744, code 3 | CI's rectifier run at tt |
-| modulator gain, output conductance | dI/dVERR -0.41 / -0.08 / -0.52 / -0.42 A/V and dI/dVOUT -0.06 / -0.05 / -0.04 / +0.005 A/V at tt / ss_cold / ss_hot / ff_cold (runs 1-3 of the rectifier deck); the plan by hand assumed -0.5 to -1.5 A/V, so the regulation loop crosses at 3-12 kHz, under its 12-30 kHz | CI's rectifier runs |
+| loss split at tt (mW) | in 485, out 419; gate 22.4, pins 7.5, control 0.86, switches and rest 35.5 (run 1) | CI's rectifier run at tt, schematic with ab_zcd extracted |
+| coil current, bridge lag at tt | 0.44 A peak, bridge fundamental 63.9 deg behind the current, D = 0.742, code 3 | CI's rectifier run at tt |
+| modulator gain, output conductance | dI/dVERR -0.38 / -0.11 / -0.46 / -0.24 A/V and dI/dVOUT -0.065 / -0.062 / -0.066 / -0.099 A/V at tt / ss_cold / ss_hot / ff_cold (runs 1-3 of the rectifier deck); the plan by hand assumed -0.5 to -1.5 A/V, so the EA's gain is 21 with its zero at 3.9 kHz, and the regulation loop crosses at 5.1-18.5 kHz (ss_cold's under DR17's 12-30 kHz) | CI's rectifier runs |
 | hand-off at tt | pull-in 0.44 us, LOCK and the hand-off to code 3, every gate edge within 2 ns from 6.86 us; the crossing stepped -3.73 ns at RUN's entry | CI's pll run at tt |
 | comparator blanking (this head) | a gate 0.5-3 ns early at code 0 (cases g05-g3): one ZC rise each, 0.9-2.4 ns after SW's crossing, at every corner; no edge with V_DS positive at GNA's fall (a); one rise in b, b2 and f (the current still negative at GNA's fall, listed); the latch closes 6.3-7.5 ns after GNA's 2.1 V point | bench/blocks/zcd_blank.sp, extracted |
 | lock detector | lock after 8.8 / 12.0 / 12.2 / 6.0 cycles at zero error; near window 3.5 ns, 17 ns once locked; NOREF 519-665 ns | bench/blocks/lockdet.sp |
@@ -182,6 +182,8 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed is
     make sim BENCH=pll CORNER=ss_cold   # one bench at one corner
     make test                           # what CI runs (.ci/run): pytest, then signoff run on signoff/*.toml
     make presets                        # the rectifier's whole-state presets at the four corners (bench/snap.sp)
+    make rest CORNERS=ss_cold           # a column's output nodes moved to where the EA's integrator rests, C1's
+                                        # plate to VERR (before make trim, where the snapshot left VOUT low)
     make trim DVERR=a,b,c               # one run a point of VERR's preset moved by dverr, then VERR moved to the
                                         # zero of C_OUT's current between the two points that bracket it
     make resnap                         # 16 periods from each trimmed column, whose last point becomes the column
@@ -197,12 +199,14 @@ inductors' currents at one instant of a settled run from EN (`bench/snap.sp`), w
 with a checksum of the files it was made from (ip/, the layout script, the fixture, the receiver wiring, the
 snapshot decks). A snapshot from EN leaves the duty at its floor (the EA's integrator is slower than the
 run), so `make trim` moves VERR's preset to the zero of C_OUT's current and `make resnap` takes the whole
-state again at that operating point. The taps bench starts each code 0-7 from its own state in
+state again at that operating point. At ss_cold the snapshot also leaves VOUT 34 mV under regulation (C_OUT
+drains through the 7.3 us acquisition), so `make rest` first moves that column's output to where the EA's
+integrator rests, with no current in R2. The taps bench starts each code 0-7 from its own state in
 `bench/taps_presets.spice` (generated by `make taps-states`: the corner's own code from its rectifier preset
-with VREF at 1.3 V, so that the duty sits at its floor, then one code at a time up and down, 24 periods each;
+with VREF at 1.3 V, so that the duty sits at its floor, then one code at a time up and down, 32 periods each;
 each entry says whether the receiver was in RUN at its code at the snapshot). `tests/test_presets.py` fails
 when a column or an entry is stale: after such a change remake them with `make presets`, `make trim`,
-`make resnap` (about 1.5 hours on eight cores) and `make taps-states` (about 2 hours).
+`make resnap` (about 40 minutes on eight cores) and `make taps-states` (about 2.5 hours).
 
 Files: `ip/` one block a file (hand-written SPICE, sizes explained beside each device); `bench/` the decks,
 the coil fixture (`fixture.spice`), the receiver with its control inputs (`receiver.spice`), the start from

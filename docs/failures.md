@@ -399,15 +399,6 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   draws from the receiver's VDD source, so the control current and P_VDD lose its share (0.52 to 0.47 mA
   at tt between the last two tt runs).
 
-## Tap error from settled states, first measurement
-- Seen: CI's taps run (codes from their own states, 2 periods of settling, a 3-period window; schematic,
-  ab_zcd extracted): ss_cold 3.91 ns worst (code 7), tt within 2.04 ns at codes 2-7, ss_hot up to 3.47 ns
-  and ff_cold up to 3.24 ns at codes 6-7, against 2 ns; codes 0-1 at tt, ss_hot and ff_cold not judged (their
-  states lost LOCK, above).
-- Cause: not studied yet; the largest errors sit at the highest codes, where the current at the gate edge is
-  smallest, and at ss_cold, whose state runs were the longest chain.
-- Fix: none yet (the row stays pending with these figures).
-
 ## PLL deck: no lock by the deck's end at ss_cold, ss_hot and ff_cold
 - Seen: CI's pll run: tt locks at 6.86 us; ss_cold shows no LOCK by 7.06 us, ss_hot has not finished its
   hand-off to code 4 by 8.54 us (window error 6.9 ns), ff_cold drops LOCK and RUN once and ends with 5.2 ns.
@@ -427,9 +418,12 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   presets of the network before): tt 71.5 deg at 16.9 kHz, ss_cold 61.8 deg at 5.0 kHz, ss_hot 68.5 deg at
   22.6 kHz, ff_cold 69.5 deg at 17.4 kHz; output and efficiency as before (tt 4.197 V, 86.3 %). Met at every
   corner.
-- Not in ip/ yet: the presets settled again from themselves with it did not hold the operating point (the
-  note below), so the change waits for make trim and make resnap at every corner and the taps states after
-  them. The row stays pending with attempt 1's figures.
+- Adopted: after the presets settled again from themselves missed the operating point (the note below), the
+  change went into ip/ab_ea.spice with make trim at the four corners, make rest, make trim and make resnap at
+  ss_cold (the note "Rectifier presets at ss_cold" below), make resnap at the others, make states and make
+  taps-states. The rectifier bench at each corner of this head (signoff sim, schematic, ab_zcd extracted):
+  tt 71.3 deg at 15.6 kHz, ss_cold 62.7 deg at 5.1 kHz, ss_hot 70.9 deg at 18.5 kHz, ff_cold 66.7 deg at
+  10.9 kHz, with output 4.196-4.197 V and efficiency 86.4 / 91.8 / 76.6 / 80.2 %. Met at every corner.
 - Not met by attempt 1 either: DR17's 12-30 kHz at ss_cold (5.0 kHz), which would need four times the gain
   there and would put the other corners above 30 kHz.
 
@@ -445,12 +439,32 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   (a few mV of ripple and offset) then puts VERR tens of mV from where the old network held it, and 16
   periods are far too short for the regulation loop (5-24 kHz) to bring it back; "no DC change" held for the
   circuit's balance, not for the state.
-- Fix: not yet. The head went back to the network of gain 11 with its presets and taps states as they were;
-  the change needs make trim and make resnap at every corner (about 1.5 hours on 8 cores) and the taps states
-  after them.
+- Fix: the head went back to the network of gain 11 with its presets and taps states as they were; later
+  the change went in with make trim first (four dverr points a corner, then make resnap; at ss_cold also
+  make rest, the note below) and the taps states remade after them.
+
+## Rectifier presets at ss_cold: the output below the EA's rest
+- Seen: with the EA of gain 21 in ip/ab_ea.spice, make trim (four dverr points a corner) and make resnap at the
+  four corners, then the rectifier bench at ss_cold (signoff sim, schematic, ab_zcd extracted): pm_deg 62.2
+  deg at 5.28 kHz, but the zero of C_OUT's current lay 2.07 VERR steps from the preset (the post reaches 2), so
+  output and efficiency printed -1. The trim had put VERR at 0.474 V; 16 periods of resnap brought it to 0.400
+  V, and the run's first window went on down (0.388 V on average).
+- Cause: ss_cold's column holds the output at 4.161 V, 34 mV under the output at which the EA's integrator
+  rests (V(X) 9.7 mV under VREF): its snapshot from EN follows about 7.3 us of acquisition with the bridge
+  off, in which the load drains C_OUT. With the output there, R2 carries the proportional part of the
+  error, 20 x 9.7 mV across R2 with gain 21 (half that with gain 11), which settles through R2 C2 (1.2 us)
+  and moves VERR tens of mV within the trim's and the resnap's runs; the other corners' columns hold their
+  outputs at 4.196 V (tt), 4.197 V (ss_hot) and 4.209 V (ff_cold), within 12 mV of the rest output that CI's
+  run of fb447a1 printed for them (4.196-4.197 V).
+- Fix: make rest (tools/presets.py rest, its test in tests/test_presets.py) moves a column's output nodes
+  to the EA's rest (+34.1 mV at ss_cold, from the same rectifier run's run 1), X with them through the
+  divider, and C1's plate to VERR (no current in R2); then make trim and make resnap at ss_cold.
 
 ## Tap error: the RUN loop's slow mode in the states (tap_error)
-- Seen: CI's taps run (above, "Tap error from settled states"). A copy of the taps deck at ss_cold that also
+- Seen: CI's taps run of fb447a1 (codes from their own states, 2 periods of settling, a 3-period window;
+  schematic, ab_zcd extracted): ss_cold 3.91 ns worst (code 7), tt within 2.04 ns at codes 2-7, ss_hot up to
+  3.47 ns and ff_cold up to 3.24 ns at codes 6-7, against 2 ns; codes 0-1 at tt, ss_hot and ff_cold not judged
+  (their states lost LOCK, "Taps states: LOCK lost" above). A copy of the taps deck at ss_cold that also
   saved REF, FB, the tap and the gate path's nodes (2 + 3 periods from each state, schematic, ab_zcd
   extracted) shows the gate edge's error equal to FB - REF plus REF's 0.5 ns mux delay at every code: the
   replica and the taps hold their timing, and the loop itself sits 2.1 to 3.6 ns off.
@@ -486,3 +500,12 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   runs were still going after about 40 minutes (tt's ran at 277 CPU-s per us), so at ss_cold (about 9.4 us) it would pass the bench's 40-minute
   limit; the deck went back to the plan's budget, and lock_time stays pending with CI's figures of the landed
   head.
+- Attempt 3, a faster lock qualification: ab_lockdet's integrator capacitors about halved (xci 31 to 14 fF,
+  xcf 18 to 9 fF; the window, a ratio of currents, unchanged), so that LOCK comes sooner after the error
+  settles. The block deck on a copy (bench/blocks/lockdet.sp, schematic) at tt / ss_cold / ss_hot / ff_cold:
+  lock_cycles at 0 error 6.6 / 8.9 / 9.3 / 4.5 (8.8 / 12.0 / 12.2 / 6.0 before), at 2.5 ns 14.0 / 19.1 / 19.0 /
+  9.0 (19.7 / 26.4 / 25.9 / 13.0), window 2.5 ns at each: about a quarter faster, not half (the nodes' other
+  capacitance, devices and wiring, was not scaled; not separated further). At ff_cold a step from 0 to 25 ns no longer
+  dropped LOCK (drop_cycles 999; 3.4 cycles before). Not adopted, so no receiver run; at ss_cold the quarter
+  would move LOCK from about 7.3 to about 6.3 us, and the tails of the hand-off's steps (the RUN loop's slow
+  mode) would still decide ss_hot's and ff_cold's figures. The row stays pending with CI's figures.
