@@ -11,7 +11,8 @@ The bridge and drivers are g5v0d10v5 devices on VOUT; the control runs on a 1.8 
 the whole receiver as hand-written transistor schematics with estimated wire loads, except the zero-crossing
 comparator ab_zcd, which is drawn (a Magic script), extracted and simulated as its layout in every deck. It
 carries the repairs of the review of the corners cut (DR17-DR22) at block level: the EA's mid-band gain
-lowered about 8x for a 12-30 kHz regulation loop; the acquisition pump in ACQUIRE only (GEAR = !RUN) and a
+lowered from 84 to 21 with its zero at 3.9 kHz (the measured modulator gains were below the plan's, so
+ss_cold's loop crosses at 5.1 kHz, under DR17's 12-30 kHz, with 62.7 deg); the acquisition pump in ACQUIRE only (GEAR = !RUN) and a
 RUN pump of 1.25 uA with 43 kOhm on C1 109 pF; RUN cleared after 8 periods of LOCK low; a PFD of static
 gates; the comparator's sense path and latch held open 6.3-7.5 ns after the gate falls (a code-0 edge up to
 3 ns early keeps its crossing). The benches were rebuilt around whole-state presets (every node's voltage and
@@ -57,15 +58,15 @@ or at each code (bench/taps_presets.spice). Rows not met are in `signoff/pending
 | efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.4 % | 91.8 % | 76.6 % | 80.2 % | met (the 85 % stretch too, at tt) |
 | control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.473 mA | 0.368 mA | 0.468 mA | 0.475 mA | met |
 | loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 71.3 deg at 15.6 kHz | 62.7 deg at 5.1 kHz | 70.9 deg at 18.5 kHz | 66.7 deg at 10.9 kHz | met |
-| lock time (lock_us, pll) | <= 10 us | 6.86 us (static error -0.27 ns, window error 0.49 ns, no drops) | no LOCK by the deck's end at 7.06 us (LOCK comes at 7.3 us in the snapshot run) | not locked by the deck's end at 8.54 us (the hand-off to code 4 not finished: window error 6.9 ns) | not locked by the deck's end at 9.42 us: one LOCK and one RUN drop, window error 5.2 ns | pending |
-| tap error (tap_err_ns, taps) | <= 2 ns | codes 2-7: 0.74 / 0.17 / 2.04 / 2.01 / 1.60 / 1.32 ns; codes 0-1 not judged (their states lost LOCK) | 3.91 ns (codes 0-7: 1.62 / 1.62 / 3.82 / 2.56 / 2.52 / 2.76 / 2.90 / 3.91 ns) | codes 2-7: 1.97 / 1.55 / 1.44 / 2.16 / 2.91 / 3.47 ns; codes 0-1 not judged | codes 2-7: 0.29 / 0.26 / 0.21 / 1.41 / 3.24 / 1.79 ns; codes 0-1 not judged | pending |
+| lock time (lock_us, pll) | <= 10 us | 6.79 us (static error -0.26 ns, window error 0.59 ns, no drops) | no LOCK by the deck's end at 7.06 us (LOCK comes at 7.3 us in the snapshot run) | not locked by the deck's end at 8.54 us (window error 6.68 ns, static -2.01 ns) | not locked by the deck's end at 9.42 us: one LOCK and one RUN drop, window error 2.29 ns | pending (three recorded attempts) |
+| tap error (tap_err_ns, taps) | <= 2 ns | codes 2-7: 0.34 / 0.48 / 1.77 / 1.80 / 1.35 / 1.25 ns; code 0 4.18 ns; code 1 not judged (its state lost LOCK) | 3.55 ns (codes 0-7: 3.49 / 0.57 / 1.31 / 1.33 / 1.68 / 2.19 / 2.57 / 3.55 ns) | codes 2-7: 1.17 / 1.18 / 0.95 / 1.97 / 2.72 / 3.30 ns; codes 0-1 not judged | codes 2-7: 0.22 / 0.20 / 0.44 / 1.35 / 2.69 / 1.42 ns; codes 0-1 not judged | pending (three recorded attempts) |
 | ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.28 ns | 3.55 ns | 3.90 ns | 2.81 ns | met (extracted layout); signoff run signoff/ab_zcd.toml: 3.27 / 3.56 / 3.93 / 2.81 ns |
 | ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 258 uA | 223 uA | met (extracted layout) |
 | ZCD offset (offset_mv, zcd, 40 samples) | +/-15 mV at 3 sigma | -9.7 to +13.7 mV (sigma 3.89 mV) | -8.1 to +15.3 mV | -8.7 to +15.2 mV | -10.4 to +12.9 mV | met at tt, where the row runs its samples (extracted layout); the other corners from `signoff sim ... zcd --corner CORNER` with 40 samples: over at ss_cold and ss_hot (listed, zcd-offset-trim) |
 | OVP trip error (bench mm_ovp, deck bench/blocks/ovp.sp; the project's rows ovp_trip_error_up/_dn, ovp_trip_corner_up/_dn) | +/-20 mV on VOUT | mean +/- 3 sigma -5.7 to +8.1 mV up, -6.1 to +7.9 mV down (10 samples); nominal +1.1 / +0.8 mV | +0.5 / +0.1 mV | +0.9 / +0.7 mV | +2.0 / +1.7 mV | met |
 | VCO tap spacing under mismatch (mm_vco; vco_tap_spacing_mm) | <= 0.4 ns, every sample | 0.67 to 1.37 ns (10 samples; 0.13 ns without mismatch) | | | | pending |
 | driver replica tracking under mismatch (mm_drvrep; replica_tracking_mm) | +/-0.8 ns, every sample | +0.010 to +0.067 ns (10 samples) | | | | met |
-| EA's OTA alone (ea_ac; ea_gain, ea_phase_margin, and at the floor duty's VERR) | >= 60 dB, >= 60 deg | 74.4 dB, 78.8 deg; 72.2 dB, 78.1 deg | 73.9 dB, 87.0 deg; 72.5 dB, 86.3 deg | 73.0 dB, 81.0 deg; 70.3 dB, 80.4 deg | 75.2 dB, 76.6 deg; 73.3 dB, 76.0 deg | met |
+| EA's OTA alone (ea_ac; ea_gain, ea_phase_margin, and at the floor duty's VERR) | >= 60 dB, >= 60 deg | 74.4 dB, 78.1 deg; 72.2 dB, 77.5 deg | 73.9 dB, 86.6 deg; 72.5 dB, 85.8 deg | 73.0 dB, 80.4 deg; 70.3 dB, 79.8 deg | 75.2 dB, 76.0 deg; 73.3 dB, 75.3 deg | met (network zero 3.9 / 3.3 / 3.0 / 5.1 kHz, pole 127 / 106 / 98 / 167 kHz) |
 | charge pump's OTA (pfdcp; cp_ota_margin_acquire/_run, cp_ota_startup) | >= 45 deg, <= 1000 ns | 77.4 / 76.8 deg, 145 ns | 79.7 / 78.0 deg, 186 ns | 78.2 / 78.3 deg, 168 ns | 77.1 / 75.3 deg, 129 ns | met |
 | ab_bias start-up and outputs (bias; bias_startup, bias_current_low/_high) | <= 1200 ns; 9-11 uA | 840 ns; 9.78-9.80 uA | 947 ns; 9.35-9.41 uA | 893 ns; 9.68-9.70 uA | 794 ns; 9.85-9.88 uA | met |
 | regulation, model agreement | model | not built | | | | pending |
@@ -78,14 +79,14 @@ Other figures (schematic):
 | loss split at tt (mW) | in 485, out 419; gate 22.4, pins 7.5, control 0.86, switches and rest 35.5 (run 1) | CI's rectifier run at tt, schematic with ab_zcd extracted |
 | coil current, bridge lag at tt | 0.44 A peak, bridge fundamental 63.9 deg behind the current, D = 0.742, code 3 | CI's rectifier run at tt |
 | modulator gain, output conductance | dI/dVERR -0.38 / -0.11 / -0.46 / -0.24 A/V and dI/dVOUT -0.065 / -0.062 / -0.066 / -0.099 A/V at tt / ss_cold / ss_hot / ff_cold (runs 1-3 of the rectifier deck); the plan by hand assumed -0.5 to -1.5 A/V, so the EA's gain is 21 with its zero at 3.9 kHz, and the regulation loop crosses at 5.1-18.5 kHz (ss_cold's under DR17's 12-30 kHz) | CI's rectifier runs |
-| hand-off at tt | pull-in 0.44 us, LOCK and the hand-off to code 3, every gate edge within 2 ns from 6.86 us; the crossing stepped -3.73 ns at RUN's entry | CI's pll run at tt |
+| hand-off at tt | pull-in 0.44 us, LOCK and the hand-off to code 3, every gate edge within 2 ns from 6.79 us; the crossing stepped -3.86 ns at RUN's entry | CI's pll run at tt |
 | comparator blanking (this head) | a gate 0.5-3 ns early at code 0 (cases g05-g3): one ZC rise each, 0.9-2.4 ns after SW's crossing, at every corner; no edge with V_DS positive at GNA's fall (a); one rise in b, b2 and f (the current still negative at GNA's fall, listed); the latch closes 6.3-7.5 ns after GNA's 2.1 V point | bench/blocks/zcd_blank.sp, extracted |
 | lock detector | lock after 8.8 / 12.0 / 12.2 / 6.0 cycles at zero error; near window 3.5 ns, 17 ns once locked; NOREF 519-665 ns | bench/blocks/lockdet.sp |
 | charge pump (this head, before the latch capacitors) | RUN 1.14-1.27 uA, ACQUIRE 11.9-12.8 uA over the corners; static error from the pump alone -0.04 to +0.15 ns (RUN), +0.03 to +0.08 ns (ACQUIRE) at 0.8 V; a missed REF edge pumps 31.3-39.9 ns; idle-node OTA 75-80 deg, settled 129-186 ns after VDD's ramp | bench/blocks/pfdcp.sp, four corners |
 | PLL alone (this head, before the latch capacitors) | lock from EN 3.90 us (tt), 3.00 us (ff_cold), static error -0.26 / +0.19 ns | bench/blocks/pll_core.sp, GEAR high |
-| error amplifier (this head) | OTA 73.0-75.2 dB, 5.3-9.3 MHz, 77-87 deg; VERR at rest 0.441-0.447 V after RUN, no overshoot for VOUT +20 mV | bench/blocks/ea_ac.sp, bench/blocks/ea.sp, four corners |
+| error amplifier (with the network of gain 11, before the change to gain 21) | OTA 73.0-75.2 dB, 5.3-9.3 MHz, 77-87 deg; VERR at rest 0.441-0.447 V after RUN, no overshoot for VOUT +20 mV | bench/blocks/ea_ac.sp, bench/blocks/ea.sp, four corners |
 | ab_timing (this head) | GEAR falls with RUN (within 0.03 ns); LOCK low 3 periods: RUN holds; 14 periods: RUN clears 6.81 periods after LOCK's fall, back with the code at 2 when LOCK returns | bench/blocks/timing.sp, four corners |
-| simulation cost (DR9, DR15) | 167-272 CPU-seconds per simulated us, eight runs at once; CI on eight cores: 2403 s wall, 297.4 CPU-minutes (budget 200) | CI's run of this head on a clean clone |
+| simulation cost (DR9, DR15) | 124-204 CPU-seconds per simulated us (pll, taps, rectifier), up to eight runs at once; CI on eight cores: 1902 s wall, 238.1 CPU-minutes (budget 200) | CI's run of 87d9cff on a clean clone |
 
 ## Signal interface (ab_rx)
 
@@ -144,7 +145,7 @@ loop above the peak of P(D), where a longer pulse delivers less power.
 | switching frequency | 6.78 MHz (T = 147.49 ns), tap step T/16 = 9.22 ns |
 | bridge | QN 18 mm, QP 33 mm, L = 0.5 um (g5v0d10v5) |
 | ramp | 0 to 1.2 V in T/2 (19 uA into a 1 pF MIM) |
-| EA | two-stage Miller OTA, VOUT/3.5 against VREF, network mid-band gain 11 (VOUT to VERR 2.88), zero 6.0-10.2 kHz, pole 100-170 kHz over the corners; OTA alone 73-75 dB, 5.3-9.3 MHz, 77-87 deg (bench/blocks/ea_ac.sp, schematic); preset to 0.45 V while RUN is low |
+| EA | two-stage Miller OTA, VOUT/3.5 against VREF, network mid-band gain 21 (VOUT to VERR 5.6), zero 3.0-5.1 kHz, pole 98-167 kHz over the corners; OTA alone 73-75 dB, 5.3-9.3 MHz, 76-87 deg (CI's ea_ac run, schematic); preset to 0.45 V while RUN is low |
 | regulation loop (by hand) | crossover about 20 kHz per A/V of modulator gain dI/dVERR: 12-30 kHz for -0.50 to -1.51 A/V with 75-86 deg at every corner and load (the EA's measured response, C_OUT 22 uF, 42 and 210 Ohm; ip/ab_ea.spice has the table); the rectifier bench measures dI/dVERR and pm_deg at each corner |
 | ZCD | 7.7-11.3 mV hysteresis (extracted), ZC held high >= 14 ns; the sense path and latch stay open 6.3-7.5 ns after GNA's fall (a second sense switch gated from the latch enable), so a gate edge up to 3 ns early at code 0 keeps its crossing (DR19); then the decision is held while QNA is off |
 | OVP | 4.26 V rising, 4.24 V falling: a divider of 71 equal poly units tapped at 20/71 against VREF, hysteresis (20.2-20.4 mV) in the divider; 23-30 uA; 0.23-0.47 us from a 1 mV/ns crossing |

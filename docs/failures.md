@@ -477,6 +477,17 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
 - Attempt 2: every entry settled 24 periods more from itself at its own code (a make taps-resettle target on
   535bdf1, with the EA's new network). Not measured: CI's run of that head was stopped after the rectifier's
   miss above, before the taps bench finished, and the head went back (the target and its deck with it).
+- Attempt 3: every state settled longer, made again with ab_ea's new network: 32 periods a state in the
+  chains of make taps-states (24 before) and 32 at the corner's own code (16 before), so about 4.7 us after
+  each step against the slow mode's 5-7 us. Expected by the mode's decay: about a third less error in the
+  chains, short of 2 ns at ss_cold. CI's taps run of 87d9cff (schematic, ab_zcd extracted): ss_cold 3.55 ns
+  (codes 0-7: 3.49 / 0.57 / 1.31 / 1.33 / 1.68 / 2.19 / 2.57 / 3.55 ns; drift -0.90 ns over the windows; 10
+  edges more than T/4 off, summed over the eight runs), tt codes 2-7 within 1.80 ns (code 0 4.18 ns from a
+  state that came through ACQUIRE, code 1 not judged), ss_hot codes 2-7 up to 3.30 ns (code 7), ff_cold codes
+  2-7 up to 2.69 ns (code 6). Every corner improved (3.91, 2.04, 3.47 and 3.24 ns before) and none met. The
+  row stays pending with these figures after three recorded attempts; what would close it is a state
+  settled about 60 periods after its step (attempt 1), which the chains cannot afford (about 3.5 hours
+  on eight cores), or a RUN loop whose slow mode is shorter.
 
 ## PLL: lock time, the recorded attempts (lock_time)
 - Seen: CI's pll run before these attempts (above, "PLL deck: no lock by the deck's end").

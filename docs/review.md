@@ -7,7 +7,7 @@ figure on transistors (schematic view) today; the figure itself is in the README
 
 | id | finding (short) | test or run | status |
 |---|---|---|---|
-| DR1 | duty clamp leaves only the high-current branch | `rectifier` prints icoil_pk_a, vbridge_lag_deg (the bridge fundamental's lag behind the coil current) and efficiency_pct, at every corner | covered now: at tt 0.45 A peak, the bridge 64.9 deg behind the current, 86.3 % (rectifier, schematic, ab_zcd extracted); ss_hot 76.6 %, ss_cold 92.0 %; ff_cold has no presets from a locked run (output pending) |
+| DR1 | duty clamp leaves only the high-current branch | `rectifier` prints icoil_pk_a, vbridge_lag_deg (the bridge fundamental's lag behind the coil current) and efficiency_pct, at every corner | covered now: CI's rectifier run of 87d9cff (schematic, ab_zcd extracted): at tt 0.44 A peak, the bridge 63.9 deg behind the current, 86.4 %; ss_cold 91.8 %, ss_hot 76.6 %, ff_cold 80.2 % |
 | DR2 | loop sign and start on the wrong branch | floor tap in ab_timing (pulse never ends before P4/P12); the EA preset to the floor duty until RUN (DR11 replaces the start at D = 1); the rectifier's modulator gain (dI/dVERR < 0: above the peak) at every corner; `make startup` | partly: floor tap and EA preset built and simulated in block decks, dI/dVERR < 0 in the rectifier at tt and ss_cold; the EN-step run needs the UVLO and is not run yet |
 | DR3 | passive state over-charges VOUT | ab_ovp (4.26/4.24 V, always on) and LSON in ab_timing; `make ovp` at ss_hot and ff_cold, 9 V, 210 Ohm, EN low then high | block built: trips at 4.2605-4.2620 V rising and 4.2401-4.2417 V falling at the four corners (bench/blocks/ovp.sp), mean +/- 3 sigma within -6.1 to +8.1 mV of 4.26 / 4.24 V over 10 samples at tt (mm_ovp, rows ovp_trip_error_up/_dn in CI; schematic); the receiver run is a make target, not run yet |
 | DR4 | lock hand-off cycles the bridge | RUN latched (ab_timing), LOCK hysteresis (ab_lockdet); `rectifier` and `pll` print lock_drops | covered now: no LOCK or RUN drop in the rectifier at tt and ss_cold, nor in the presets runs at tt, ss_cold and ss_hot; one LOCK drop at ff_cold (presets run), listed under lock_time; CI's run of this release (schematic, ab_zcd extracted): lock_drops 0 in the rectifier at tt, ss_cold and ss_hot (1 at ff_cold, which starts from presets of an unlocked run), 2 in the pll deck's code sweep at tt (codes 6-7) and 1 at ss_cold and ss_hot (cycle slips at codes 0-1 after LOCK, RUN and the gear's drop at 6.5-8.0 us) |
@@ -27,5 +27,5 @@ figure on transistors (schematic view) today; the figure itself is in the README
 | DR18 | the rectifier's figures follow its presets | `rectifier` runs 1-3 with one settle and window, efficiency, duty and vout_v at the interpolated zero of C_OUT's current (vout_v only with VERR in the EA's range and D off floor and ceiling); presets carry checksums, `tests/test_presets.py` fails on a stale one | built and run: the rectifier deck (three runs of a 3-period settle and a 6-period window) from whole states at each corner's operating point (make presets, make trim, make resnap) gives its figures at the interpolated zero of C_OUT's current at the four corners; CI's figures are in the README; tests/test_presets.py checks the checksums; the trim first read the settling of an inconsistent state (docs/failures.md) |
 | DR19 | the gear's pump in RUN is unstable; code 0 sits on a 1 ns decision cliff | GEAR = !RUN in ab_timing (`bench/blocks/timing.sp`); ab_zcd keeps its sense path and latch open 6.3-7.5 ns after GNA's fall (`bench/blocks/zcd_blank.sp` cases g05-g3); `make cases CASES=code0 CORNER=ss_cold` (from the settled code-1 state of `make states`) | built: GEAR = !RUN (timing deck, four corners: GEAR falls with RUN); the comparator's code-0 window (blank deck cases g05-g3, one rise each at four corners, extracted), at the cost of one rise in cases b, b2 and f (listed); the receiver's code-0 case at ss_cold (make cases CASES=code0): no slip, one ZC rise a period, error 1.90 ns once settled (met) |
 | DR20 | the PFD's kit flops miss REF edges at ff_cold | the nine-NAND PFD of static gates (`bench/blocks/pfdcp.sp` at four corners, `bench/blocks/pll_core.sp`); `pll` lock_us at ff_cold | built and run: the nine-NAND PFD with 20 fF on each latch node (the bare latch lost a REF edge within one 0.25 ns step, docs/failures.md); the pump deck at four corners (CI rows cp_ota_*); in CI's pll run tt locks at 6.86 us, while ff_cold is not locked by the deck's end at 9.42 us (one LOCK and one RUN drop) and ss_cold and ss_hot lock after the deck's lock budget (lock_time pending) |
-| DR21 | the tap error cannot settle in the pll deck's sweep within CI | whole-state presets (`bench/snap.sp`, `tools/presets.py`, the restart check `tools/restart_check.py`); `pll` ends at the hand-off plus a 6-period window; the taps bench (codes 0-7 from settled states) | built and run: whole-state presets at the four corners, resnapped at the operating point; the restart check on this head's snapshots meets 0.2 ns and 2 mA at tt (0.14 ns, 0.83 mA) and ss_hot (0.05 ns, 0.41 mA); the pll deck split; the taps bench runs codes 0-7 from 32 settled states (make taps-states), of which the code-1 and code-0 states at tt, ss_hot and ff_cold are not settled (LOCK lost on the step from code 2 to 1, docs/failures.md), so tap_error stays pending; make taps (the sweep from EN) not built |
+| DR21 | the tap error cannot settle in the pll deck's sweep within CI | whole-state presets (`bench/snap.sp`, `tools/presets.py`, the restart check `tools/restart_check.py`); `pll` ends at the hand-off plus a 6-period window; the taps bench (codes 0-7 from settled states) | built and run: whole-state presets at the four corners, resnapped at the operating point; the restart check met 0.2 ns and 2 mA at tt (0.14 ns, 0.83 mA) and ss_hot (0.05 ns, 0.41 mA) on the snapshots before the EA's change to gain 21, and was not run on the presets remade after it; the pll deck split; the taps bench runs codes 0-7 from 32 states (make taps-states, 32 periods a state), of which the code-1 states at tt, ss_hot and ff_cold and the code-0 states at ss_hot and ff_cold are not settled (LOCK lost on the step from code 2 to 1, docs/failures.md); CI's taps run of 87d9cff: ss_cold 3.55 ns, codes 2-7 within 1.80 ns (tt), 3.30 ns (ss_hot), 2.69 ns (ff_cold): the RUN loop's slow mode (R C1 5-7 us) is still in the states, and tap_error stays pending after three recorded attempts; make taps (the sweep from EN) not built |
 | DR22 | losing lock in RUN leaves the bridge switching on wrong timing | RUN clears after 7 P0 edges with LOCK low (ab_timing, `bench/blocks/timing.sp` at four corners); `make cases` case lockloss (the EMF's phase stepped 90 deg in RUN) | built and run: RUN clears 6.81 periods after LOCK's fall at four corners (timing deck); the receiver case lockloss at tt (+90 deg at 0.3 us): RUN cleared 6.70 periods after LOCK fell, 9 periods of power returned (at most 10), RUN regained through the hand-off 3.64 us after the step (docs/outside_ci.md) |
