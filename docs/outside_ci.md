@@ -21,6 +21,6 @@ result is recorded here with the run that made it, or the plain statement that i
 | `make taps-states` (`tools/taps_states.sh`; benches tapstate0 `bench/taps_state0.sp` and tapstate `bench/taps_state.sp`) | the taps bench's 32 states: the corner's own code from its rectifier preset (before the trim) with VREF 1.3 V and VERR set to 0.40 V, 16 periods; then each code from the next one toward the corner's own, PH at the new code from t = 0, 24 periods; C_OUT set to 4.2 V at each start | run on this head (schematic, ab_zcd extracted), about 22-30 minutes a 24-period state with 8-13 runs on eight cores, two chains a corner: at every corner the states of codes 2-7 (ss_cold also 0 and 1) end in RUN at their code with LOCK and the duty at its floor (VERR at the EA's rail, about 0 V). At tt, ss_hot and ff_cold the step from code 2 to 1 lost LOCK and cleared RUN, so their code-1 entries are ACQUIRE states at code 2, and their code-0 entries states in the hand-off at code 2; each entry says NOT SETTLED and what was held (docs/failures.md). The states' end measures (verr_end, lock_end, run_end) failed in tapstate (measured one step past the run's last point); tools/presets.py read the status from the raw files instead |
 | `make resnap` after the trims (rectifier deck from the resnapped columns, `signoff sim signoff/alert_bridge.toml rectifier`) | the resnapped columns checked by the CI deck (3 + 6 periods) | first round: tt's zero lay 2.13 steps above run 1 (the trim scans' 5 settle periods had read part of the tank's transient), ss_cold's 1.98, ss_hot's 0.59, ff_cold's 0.45; tt's VERR was moved +41.2 mV and ss_cold's +39.4 mV from those runs (tools/presets.py trim) and both resnapped again; ss_hot and ff_cold kept |
 | `make resnap`, `make states`, and a `make taps-resettle` target on 535bdf1, after ab_ea's network change (gain 21, zero 3.9 kHz; benches resnap, snapcode and tapresettle `bench/taps_resettle.sp` through `tools/taps_resettle.sh`) | the change keeps the operating point (R2 carries no DC), so each rectifier column was settled 16 periods from itself and each of the 32 taps entries 24 periods from itself at its own code; the code-1 state at ss_cold remade from EN | run on 535bdf1's sources (schematic, ab_zcd extracted): the four columns re-snapped at 2.36 us; the code-1 state at 10.90 us; the taps entries in RUN at their code with LOCK except tt codes 0-1 (code register 2: code 0 with RUN and LOCK low, code 1 in the hand-off), ss_hot code 0 (RUN and LOCK low) and ff_cold codes 0-1 (code register 1 and 2, RUN high); ss_hot code 1, NOT SETTLED before, then held RUN at code 1 with LOCK. CI's rectifier run of that head found ss_cold's and ff_cold's columns off the operating point (docs/failures.md), and the head went back to the presets and states before these runs; the target and `bench/taps_resettle.sp` are not in this head |
-| `make trim` (DVERR -0.06,-0.02,0.02,0.06, four corners), `make rest` and `make trim` (DVERR -0.03,0.01,0.05) at ss_cold, `make resnap`, `make states`, `make taps-states` (32 periods a state), after ab_ea's network change (gain 21, zero 3.9 kHz) | the presets at the operating point of the new network; ss_cold's output moved to the EA's rest first (docs/failures.md) | run on this head's sources (schematic, ab_zcd extracted): the trim moved VERR +3.0 / +45.0 / +12.8 / -12.4 mV (tt / ss_cold / ss_hot / ff_cold); after the first resnap the rectifier bench at ss_cold found the zero 2.07 VERR steps away (output and efficiency -1), so make rest moved ss_cold's output +34.1 mV, the second trim moved VERR +10.0 mV (C_OUT's current 0.0 mA at that point) and ss_cold was resnapped; the rectifier bench at each corner then: output 4.196-4.197 V, efficiency 86.4 / 91.8 / 76.6 / 80.2 %, pm_deg 71.3 / 62.7 / 70.9 / 66.7 deg. The code-1 state at ss_cold at 10.90 us. The taps states, about 12-20 minutes a 32-period state with 2-11 runs on eight cores (18:39-20:27): every entry in RUN at its code with LOCK except tt code 1 (ACQUIRE at code 2), ss_hot codes 0 and 1 (RUN and LOCK low) and ff_cold codes 0 (code register 2, RUN and LOCK high) and 1 (RUN and LOCK low), each marked NOT SETTLED, as before (the step from code 2 to 1 at the floor duty) |
+| `make trim` (DVERR -0.06,-0.02,0.02,0.06, four corners), `make rest` and `make trim` (DVERR -0.03,0.01,0.05) at ss_cold, `make resnap`, `make states`, `make taps-states` (32 periods a state), after ab_ea's network change (gain 21, zero 3.9 kHz) | the presets at the operating point of the new network; ss_cold's output moved to the EA's rest first (docs/failures.md) | run on this head's sources (schematic, ab_zcd extracted): the trim moved VERR +3.0 / +45.0 / +12.8 / -12.4 mV (tt / ss_cold / ss_hot / ff_cold); after the first resnap the rectifier bench at ss_cold found the zero 2.07 VERR steps away (output and efficiency -1), so tools/presets.py rest, on that same run's log (the rectifier deck that make rest runs, there through signoff/alert_bridge.toml), moved ss_cold's output +34.1 mV, the second trim moved VERR +10.0 mV (C_OUT's current 0.0 mA at that point) and ss_cold was resnapped; the rectifier bench at each corner then: output 4.196-4.197 V, efficiency 86.4 / 91.8 / 76.6 / 80.2 %, pm_deg 71.3 / 62.7 / 70.9 / 66.7 deg. The code-1 state at ss_cold at 10.90 us. The taps states, about 12-20 minutes a 32-period state with 2-11 runs on eight cores (18:39-20:27): every entry in RUN at its code with LOCK except tt code 1 (ACQUIRE at code 2), ss_hot codes 0 and 1 (RUN and LOCK low) and ff_cold codes 0 (code register 2, RUN and LOCK high) and 1 (RUN and LOCK low), each marked NOT SETTLED, as before (the step from code 2 to 1 at the floor duty) |
 | taps deck on a copy at ss_cold with REF, FB, the tap and the gate path saved (2 + 3 periods from each state; codes 2 and 7 also with 40 periods of settling) | where the tap error comes from (docs/failures.md, "Tap error: the RUN loop's slow mode") | run on fb447a1's states (schematic, ab_zcd extracted): the gate edge's error is FB - REF plus REF's 0.5 ns mux delay at every code (2.1-3.6 ns); with 40 periods code 2 went 3.92 -> 1.66 ns and code 7 3.72 -> 1.64 ns over 6.2 us, decaying with about 7 us |
 | rectifier at the four corners and pll at ss_cold and ss_hot on copies with the attempts of docs/failures.md (`signoff sim ... --corner C` in each copy) | loop_stability attempt 1 (ab_ea's network), lock_time attempt 1 (the faster ACQUIRE pump) | figures in docs/failures.md (schematic, ab_zcd extracted, from fb447a1's presets) |
