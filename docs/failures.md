@@ -486,8 +486,8 @@ follow the MIM's corner spread. The row stays in signoff/pending with that figur
   state that came through ACQUIRE, code 1 not judged), ss_hot codes 2-7 up to 3.30 ns (code 7), ff_cold codes
   2-7 up to 2.69 ns (code 6). Every corner improved (3.91, 2.04, 3.47 and 3.24 ns before) and none met. The
   row stays pending with these figures after three recorded attempts; what would close it is a state
-  settled about 60 periods after its step (attempt 1), which the chains cannot afford (about 3.5 hours
-  on eight cores), or a RUN loop whose slow mode is shorter.
+  settled about 60 periods after its step (attempt 1), which the chains cannot afford (an estimated 3.5
+  hours on eight cores, scaled from this remake's 1.8 hours at 32 periods), or a RUN loop whose slow mode is shorter.
 
 ## PLL: lock time, the recorded attempts (lock_time)
 - Seen: CI's pll run before these attempts (above, "PLL deck: no lock by the deck's end").

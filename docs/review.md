@@ -23,7 +23,7 @@ figure on transistors (schematic view) today; the figure itself is in the README
 | DR14 | neither deck reaches the state its rows judge | `rectifier` starts in RUN from presets (`bench/rectifier_presets.spice`, made by tools/presets.py through make presets and make trim) and keeps the vout_held guard; `pll` measures lock from EN through the hand-off, then steps the codes 0-7 with VREF raised | covered at tt and ss_hot: in CI's run (schematic, ab_zcd extracted) the rectifier from its presets holds 100 mA at 4.197 V (tt, C_OUT -0.67 mA) and 4.198 V (ss_hot, -0.15 mA, presets from a settled RUN snapshot, make presets SETTLE=24); ss_cold reads -2.5 mA, not retrimmed since ab_zcd was drawn; ff_cold has no presets from a locked run (output pending); the pll deck's sweep has not completed a run yet |
 | DR15 | the simulation cost would push CI past its time limit | the lock detector cut from 480 to about 50 devices, the twelve tap dummies replaced by their capacitance; trtol and step compared (docs/failures.md); each deck prints cpu_s_per_us; .ci/run prints its CPU-minutes and wall time | partly: the lock detector 480 -> 59 devices; ab_timing's state logic rebuilt from transistors, 818 -> 492 devices (bench/blocks/timing.sp: the same code, GEAR and RUN sequences as the kit-cell version at the four corners, half its CPU time); the whole receiver costs 178-199 CPU-seconds per simulated us at tt (was 240-275), and CI is still over its 200 CPU-minute budget (listed, ci-budget) |
 | DR16 | the regulation loop's phase margin has no affordable run | `rectifier` breaks the loop at VERR: runs 2 and 3 (VERR and VOUT perturbed) give dI/dVERR and dI/dVOUT, the AC run of a second ab_ea gives the EA's response with its divider; pm_deg and crossover_khz from their product with the output network, at every corner | built: tt 38 deg at 113 kHz, ss_cold 43.5 deg at 318 kHz (both under 45; pending); the modulator gains from the short runs look high and are not cross-checked; make step, the transient check, not run |
-| DR17 | the loop bandwidths cannot hold together | ab_ea's mid-band gain 84 -> 11 (Rin one 49 kOhm unit); ab_pfdcp's RUN pump 1.25 uA with 43 kOhm on C1 109 pF; `rectifier` prints pm_deg and crossover_khz at every corner; the PLL's RUN crossover over k by hand (README, key parameters) | built and run: the rectifier gives pm_deg and crossover_khz at every corner. With gain 11 (CI's run of fb447a1) ss_cold missed (37.6 deg at 3.4 kHz): the measured dI/dVERR (-0.08 to -0.52 A/V) is below the -0.5 to -1.5 A/V assumed by hand. ab_ea now has gain 21 with its zero at 3.9 kHz (docs/failures.md): 71.3 deg at 15.6 kHz (tt), 62.7 deg at 5.1 kHz (ss_cold), 70.9 deg at 18.5 kHz (ss_hot), 66.7 deg at 10.9 kHz (ff_cold), loop_stability met; ss_cold's crossover stays under DR17's 12-30 kHz (its modulator gain, -0.11 A/V, is the lowest); the PLL's RUN loop by hand 143-419 kHz with 50-74 deg over k 1.05-3 (ss_cold at k = 1.05 under 150 kHz: pending) |
+| DR17 | the loop bandwidths cannot hold together | ab_ea's mid-band gain 84 -> 11 (Rin one 49 kOhm unit), then 21 with its zero at 3.9 kHz (R2's units twice as long, C2 halved); ab_pfdcp's RUN pump 1.25 uA with 43 kOhm on C1 109 pF; `rectifier` prints pm_deg and crossover_khz at every corner; the PLL's RUN crossover over k by hand (README, key parameters) | built and run: the rectifier gives pm_deg and crossover_khz at every corner. With gain 11 (CI's run of fb447a1) ss_cold missed (37.6 deg at 3.4 kHz): the measured dI/dVERR (-0.08 to -0.52 A/V) is below the -0.5 to -1.5 A/V assumed by hand. ab_ea now has gain 21 with its zero at 3.9 kHz (docs/failures.md): 71.3 deg at 15.6 kHz (tt), 62.7 deg at 5.1 kHz (ss_cold), 70.9 deg at 18.5 kHz (ss_hot), 66.7 deg at 10.9 kHz (ff_cold), loop_stability met; ss_cold's crossover stays under DR17's 12-30 kHz (its modulator gain, -0.11 A/V, is the lowest); the PLL's RUN loop by hand 143-419 kHz with 50-74 deg over k 1.05-3 (ss_cold at k = 1.05 under 150 kHz: pending) |
 | DR18 | the rectifier's figures follow its presets | `rectifier` runs 1-3 with one settle and window, efficiency, duty and vout_v at the interpolated zero of C_OUT's current (vout_v only with VERR in the EA's range and D off floor and ceiling); presets carry checksums, `tests/test_presets.py` fails on a stale one | built and run: the rectifier deck (three runs of a 3-period settle and a 6-period window) from whole states at each corner's operating point (make presets, make trim, make resnap) gives its figures at the interpolated zero of C_OUT's current at the four corners; CI's figures are in the README; tests/test_presets.py checks the checksums; the trim first read the settling of an inconsistent state (docs/failures.md) |
 | DR19 | the gear's pump in RUN is unstable; code 0 sits on a 1 ns decision cliff | GEAR = !RUN in ab_timing (`bench/blocks/timing.sp`); ab_zcd keeps its sense path and latch open 6.3-7.5 ns after GNA's fall (`bench/blocks/zcd_blank.sp` cases g05-g3); `make cases CASES=code0 CORNER=ss_cold` (from the settled code-1 state of `make states`) | built: GEAR = !RUN (timing deck, four corners: GEAR falls with RUN); the comparator's code-0 window (blank deck cases g05-g3, one rise each at four corners, extracted), at the cost of one rise in cases b, b2 and f (listed); the receiver's code-0 case at ss_cold (make cases CASES=code0): no slip, one ZC rise a period, error 1.90 ns once settled (met) |
 | DR20 | the PFD's kit flops miss REF edges at ff_cold | the nine-NAND PFD of static gates (`bench/blocks/pfdcp.sp` at four corners, `bench/blocks/pll_core.sp`); `pll` lock_us at ff_cold | built and run: the nine-NAND PFD with 20 fF on each latch node (the bare latch lost a REF edge within one 0.25 ns step, docs/failures.md); the pump deck at four corners (CI rows cp_ota_*); in CI's pll run tt locks at 6.86 us, while ff_cold is not locked by the deck's end at 9.42 us (one LOCK and one RUN drop) and ss_cold and ss_hot lock after the deck's lock budget (lock_time pending) |
