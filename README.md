@@ -58,10 +58,10 @@ or at each code (bench/taps_presets.spice). Rows not met are in `signoff/pending
 | efficiency (efficiency_pct, rectifier) | >= 80 % tt, >= 72 % | 86.4 % | 91.8 % | 76.6 % | 80.2 % | met (the 85 % stretch too, at tt) |
 | control current (ictrl_ma, rectifier) | <= 1.5 mA at tt | 0.473 mA | 0.368 mA | 0.468 mA | 0.475 mA | met |
 | loop stability (pm_deg, rectifier, loop broken at VERR) | >= 45 deg | 71.3 deg at 15.6 kHz | 62.7 deg at 5.1 kHz | 70.9 deg at 18.5 kHz | 66.7 deg at 10.9 kHz | met |
-| lock time (lock_us, pll) | <= 10 us | 6.79 us (static error -0.26 ns, window error 0.59 ns, no drops) | no LOCK by the deck's end at 7.06 us (LOCK comes at 7.3 us in the snapshot run) | not locked by the deck's end at 8.54 us (window error 6.68 ns, static -2.01 ns) | not locked by the deck's end at 9.42 us: one LOCK and one RUN drop, window error 2.29 ns | pending (three recorded attempts) |
+| lock time (lock_us, pll) | <= 10 us | 6.79 us (static error -0.26 ns, window error 0.59 ns, no drops), from an EN rise with the VCTRL preset settled; with EN raised soon after VDD comes up, lock misses 10 us at tt | no LOCK by the deck's end at 7.06 us (LOCK comes at 7.3 us in the snapshot run) | not locked by the deck's end at 8.54 us (window error 6.68 ns, static -2.01 ns) | not locked by the deck's end at 9.42 us: one LOCK and one RUN drop, window error 2.29 ns | pending (three recorded attempts) |
 | tap error (tap_err_ns, taps) | <= 2 ns | codes 2-7: 0.34 / 0.48 / 1.77 / 1.80 / 1.35 / 1.25 ns; code 0 4.18 ns; code 1 not judged (its state lost LOCK) | 3.55 ns (codes 0-7: 3.49 / 0.57 / 1.31 / 1.33 / 1.68 / 2.19 / 2.57 / 3.55 ns) | codes 2-7: 1.17 / 1.18 / 0.95 / 1.97 / 2.72 / 3.30 ns; codes 0-1 not judged | codes 2-7: 0.22 / 0.20 / 0.44 / 1.35 / 2.69 / 1.42 ns; codes 0-1 not judged | pending (three recorded attempts) |
-| ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.28 ns | 3.55 ns | 3.90 ns | 2.81 ns | met (extracted layout); signoff run signoff/ab_zcd.toml: 3.27 / 3.56 / 3.93 / 2.81 ns |
-| ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 258 uA | 223 uA | met (extracted layout) |
+| ZCD delay (delay_ns, zcd; zcd_delay_drawn in signoff/ab_zcd.toml) | <= 4 ns | 3.28 ns | 3.55 ns | 3.90 ns | 2.81 ns | met (extracted layout), for a 100 ps step from 20 mV below to 5 mV above the comparator's own rising trip; a deeper start gives a longer delay; signoff run signoff/ab_zcd.toml: 3.27 / 3.56 / 3.93 / 2.81 ns |
+| ZCD current (idd_ua, zcd) | <= 300 uA | 240 uA | 229 uA | 258 uA | 223 uA | met (extracted layout), with the decision low; the decision-high state draws more |
 | ZCD offset (offset_mv, zcd, 40 samples) | +/-15 mV at 3 sigma | -9.7 to +13.7 mV (sigma 3.89 mV) | -8.1 to +15.3 mV | -8.7 to +15.2 mV | -10.4 to +12.9 mV | met at tt, where the row runs its samples (extracted layout); the other corners from `signoff sim ... zcd --corner CORNER` with 40 samples: over at ss_cold and ss_hot (listed, zcd-offset-trim) |
 | OVP trip error (bench mm_ovp, deck bench/blocks/ovp.sp; the project's rows ovp_trip_error_up/_dn, ovp_trip_corner_up/_dn) | +/-20 mV on VOUT | mean +/- 3 sigma -5.7 to +8.1 mV up, -6.1 to +7.9 mV down (10 samples); nominal +1.1 / +0.8 mV | +0.5 / +0.1 mV | +0.9 / +0.7 mV | +2.0 / +1.7 mV | met |
 | VCO tap spacing under mismatch (mm_vco; vco_tap_spacing_mm) | <= 0.4 ns, every sample | 0.67 to 1.37 ns (10 samples; 0.13 ns without mismatch) | | | | pending |
@@ -99,7 +99,7 @@ Other figures (schematic):
 | VDD, VSS | supply | 1.62-1.98 V | control rail |
 | IBIAS | in | ~0.6 V | 10 uA reference current into the pin (until the on-chip reference lands) |
 | VREF | in | 1.2 V | reference voltage (until the on-chip reference lands) |
-| EN | in | 1.8 V | enable; low: passive bridge (gates off), OVP still active |
+| EN | in | 1.8 V | enable; low: passive bridge (gates off), OVP still active. Hold EN low while VDD comes up and until the VCTRL preset has settled, which takes tens of microseconds (C1 is charged from the preset's 4.3 uA). There is no power-on reset or undervoltage lockout yet: with EN high while VDD ramps, the RUN latch can power up set, so that the bridge switches unlocked until the loss-of-lock clear |
 | PH0..PH3 | in | 1.8 V | phase code k: QNA's gate falls k*T/16 after ZC's rise; in RUN the code steps toward PH one tap every 8 periods |
 | TMODE, TCLK | in | 1.8 V | test mode: bridge gates off, REF = TCLK |
 | LOCK | out | 1.8 V | PLL lock flag (with hysteresis) |
